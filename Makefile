@@ -1,0 +1,72 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+CELLS ?= us_fill_dh us_isolo_x1
+SET ?= central
+
+PYTHON := .venv/bin/python
+
+.PHONY: .venv test gds lef extract liberty verilog datasheets rowtest library signoff update-views clean
+
+# PYTHON ENVIRONMENT
+# pyenv shims are skipped, because they follow pyenv's own version choice.
+# Each candidate runs with an empty environment, so one that needs HOME is refused.
+# Bytecode is compiled at install, because PYTHONDONTWRITEBYTECODE may be set and
+# every process would then compile gdsfactory, sax and jax again (about 18 s).
+.venv: .venv/.installed
+
+.venv/.installed: pyproject.toml
+	@if ! [ -x $(PYTHON) ] || ! $(PYTHON) -c '' 2>/dev/null; then \
+	    base=""; \
+	    for candidate in $$(ls -d /root/.pyenv/versions/3.12.*/bin/python 2>/dev/null | sort -rV) $$(command -v python3.12 || true); do \
+	        case "$$candidate" in */shims/*) continue ;; esac; \
+	        if env -i "$$candidate" -c 'import sys, venv, ensurepip; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null; then \
+	            base=$$candidate; \
+	            break; \
+	        fi; \
+	    done; \
+	    if [ -z "$$base" ]; then \
+	        echo "make .venv: no Python 3.12 with venv and ensurepip found in /root/.pyenv/versions/3.12.*/bin or as python3.12 on PATH (pyenv shims are not used)" >&2; \
+	        exit 1; \
+	    fi; \
+	    echo "creating .venv with $$base"; \
+	    rm -rf .venv; \
+	    "$$base" -m venv .venv || { rm -rf .venv; exit 1; }; \
+	fi
+	rm -f $@
+	$(PYTHON) -m pip install --quiet uv
+	.venv/bin/uv pip install --python $(PYTHON) --compile-bytecode -e .
+	.venv/bin/uv pip install --python $(PYTHON) --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+# UNIT TESTS
+test: .venv
+	$(PYTHON) -m pytest -q tests
+
+# VIEWS
+gds: .venv
+	$(PYTHON) -m usableshift.generate --out build/gds --cells $(CELLS)
+
+lef: gds
+	$(PYTHON) -m usableshift.lef_build --gds build/gds --out build/lef --cells $(CELLS)
+
+extract: gds
+	signoff extract signoff/$(SET).toml
+
+liberty verilog datasheets rowtest:
+	@echo "make $@: this stage is not built yet and is listed in signoff/pending" >&2
+	@exit 1
+
+library: gds lef
+
+# SIGN-OFF
+signoff:
+	signoff run signoff/$(SET).toml
+
+# DEVELOPER STEPS
+update-views: lef
+	mkdir -p views/lef
+	cp build/lef/*.lef views/lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+.subckt us_ansi A A_N Y VDD VSS
+.ends us_ansi

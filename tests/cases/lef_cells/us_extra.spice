@@ -1,0 +1,2 @@
+.subckt us_extra A Y VDD VSS
+.ends us_extra

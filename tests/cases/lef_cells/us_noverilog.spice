@@ -1,0 +1,2 @@
+.subckt us_noverilog A Y VDD VSS
+.ends us_noverilog

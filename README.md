@@ -1,0 +1,47 @@
+# usableshift
+
+usableshift is a library of double-height level shifters and isolation cells for the IHP SG13G2 open PDK. The cells are 7.56 um tall (two `CoreSite` rows) and sit in ordinary rows beside `sg13g2_stdcell` cells, so 1.2 V clock logic can drive 3.3 V blocks and take 3.3 V control bits without a pad ring in between. Both outer Metal1 rails are VSS and the middle rail is VDD. The 3.3 V supply of the up-shifters (VDDH) is never on a rail. It reaches each cell as a Metal2 bar that a block feeds from a Metal3 strap.
+
+## Cells
+
+| Cell | Function | Inputs (level) | Output (level) | Supplies | Status |
+| --- | --- | --- | --- | --- | --- |
+| us_fill_dh | filler with well ties | | | VDD VSS | drawn |
+| us_isolo_x1 | Y = A & EN (EN low clamps Y low) | A, EN (VDD) | Y (VDD) | VDD VSS | drawn |
+| us_lsup_x1 | Y = A | A (VDD) | Y (VDDH) | VDD VDDH VSS | planned |
+| us_lsdn_x1 | Y = A | A (VDDH) | Y (VDD) | VDD VSS | planned |
+| us_lsupen_x1 | Y = A & EN | A (VDD), EN (VDDH) | Y (VDDH) | VDD VDDH VSS | planned |
+| us_lsup_x4 | Y = A | A (VDD) | Y (VDDH) | VDD VDDH VSS | planned |
+| us_lsdn_x4 | Y = A | A (VDDH) | Y (VDD) | VDD VSS | planned |
+| us_isohi_x1 | Y = A \| !EN (EN low clamps Y high) | A, EN (VDD) | Y (VDD) | VDD VSS | planned |
+| us_lsupdiff_x2 | Y = A, with A_N = !A | A, A_N (VDD) | Y (VDDH) | VDD VDDH VSS | planned |
+
+Every item of the plan that is not built yet is a row of `signoff/pending`.
+
+| Cell | Size (um) | Area (um2) |
+| --- | --- | --- |
+| us_fill_dh | 0.96 x 7.56 | 7.26 |
+| us_isolo_x1 | 1.92 x 7.56 | 14.52 |
+
+The areas are those that `signoff run signoff/central.toml` reported in build/signoff/central/report.json.
+
+us_isolo_x1 has its NAND2 in the lower row and its output inverter in the upper row. The NAND output crosses the VDD rail on poly through a gap in the NWell tie, so the cell is four sites wide.
+
+## Using the library
+
+| Commands | What they do |
+| --- | --- |
+| `make library` | builds GDS and LEF of every cell under build/ (the main job) |
+| `make test` | runs the unit tests |
+| `make signoff` | runs `signoff run signoff/central.toml` |
+| `make update-views` | copies the built LEF into views/lef, which are the committed views |
+
+`make library` and `make test` create `.venv` when it is missing, from the machine's Python 3.12 (found without HOME), with uv. The packages are in `pyproject.toml`, and ihp-gdsfactory 2.0.1 is added with `--no-deps`. The generators draw with `klayout.db`. The layer numbers come from ihp-gdsfactory where it imports, else from the table in `usableshift/layers.py`, and a unit test compares that table with the kit's `sg13g2.map`.
+
+All geometry comes from `template/double_height.toml`, and the cell generators are in `usableshift/cells/`. Hand-written netlists in `cells/` are the LVS schematics.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges the built views with the kit's DRC deck, Magic and netgen, ngspice and OpenSTA. Nothing is signed off unless the last line of `signoff run` reads SIGNOFF PASS. Items that are not met yet are listed in `signoff/pending` with their reasons, and CI prints that list. The specification part, `signoff/central.limits.toml`, is a locked copy and is never edited here.
+
+`.ci/run` installs what it needs, runs `make test`, `make library` and one whole `signoff run signoff/central.toml`, prints `signoff/pending` and the wall time of each stage.

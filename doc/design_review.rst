@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed once before design work started. Three reviewers each hunted one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets) and worked concrete cases with the kit's models and GDS. Every finding changed the plan. A later review of the plan in issue 6 raised three more cases, which are in the second table.
+
+The step column gives the step of the order of work that builds the test or run covering a finding.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+     - Step
+   * - R1
+     - high
+     - The first us_lsupen_x1 clamped the node ahead of its output inverter, so EN low drove Y to VDDH instead of VSS. This held for both values of A and with VDD off.
+     - The output stage is a thick NOR2 on VDDH of that node and ENB. EN low pulls Y to VSS with no path from VDDH, whatever A and VDD do.
+     - Isolation bench rows (EN low, both values of A, VDD up and off, all corners) and logic. The lsupen_no_clamp fault.
+     - 4, 6 (fault)
+   * - R2
+     - high
+     - At the starting sizes (NMOS 1.0/0.45 against PMOS 0.3/0.45) the pull-down gives only about half the load's current at mid-rail at ss_skew, so us_lsup_x1 does not switch. A cell sized to just switch at 125 C still fails at 25 C and -40 C.
+     - Sizes come from a schematic sweep at ss_skew over -40, 25 and 125 C that asks for at least twice the load's current from the pull-down at mid-rail. Every up-shifter bench runs at ss_skew over the three temperatures.
+     - Sizing sweep report. Contention bench at ss_skew. The process section is set by case 2 of the later review.
+     - 2 (sweep), 4 (bench)
+   * - R3
+     - high
+     - The first toggle targets lay beyond the kit's own sg13g2_LevelUp, and the narrow duty window alone held the cell well below them. No toggle row could pass, so the cross-cut fault had nothing to break, and logic passed the cut cell.
+     - Binding targets are committed after bench runs of the sized cell and of sg13g2_LevelUp. The ss target of us_lsup_x1 lies between the cut cell's rate and the clean cell's. The duty window is 45% to 55% for us_lsupdiff_x2 and 40% to 60% for the other cells. The search starts at 1 MHz, and no pass there is a listed miss. The first targets stay as stretch rows.
+     - Toggle bench tests. Faults check on lsup_cross_cut.
+     - 6
+   * - R4
+     - high
+     - Scaled from an 8-core run, CI would take about 78 minutes on a 2-core machine against a limit of 60, partly because ``make library`` ran signoff a second time.
+     - Budgets are in core-minutes, 100 in all. ``make library`` stops at the views, signoff runs once per configuration, and ``.ci/run`` prints each stage's wall time and core-minutes.
+     - The stage table of ``.ci/run``, read at every review.
+     - 1
+   * - R5
+     - high
+     - Without a fast Liberty of our cells, OpenSTA cannot link them when it times the divider at the kit's fast corner, where hold on the control bits is judged.
+     - The ff corner (1.32 V, 3.60 V, -40 C) is locked from the start and characterised with tt and ss. Liberty files are named as the kit names its own.
+     - Logic and arcs at ff. Divider timing at the fast corner.
+     - 3, 11 (divider)
+   * - R6
+     - high
+     - The stock flow puts 1.2 V kit buffers on the divider's 3.3 V ports, because OpenSTA does not count a level shifter as a buffer. The output would swing only 1.2 V, a thin gate would see 3.3 V, and signoff does not judge supply domains.
+     - ``DONT_BUFFER_PORTS = 1``, dont_touch on the shifters, the isolators and their 3.3 V nets, and kit buffers instantiated on the 1.2 V ports. Our port-domain check shows from the routed netlist that each 3.3 V port meets only a usableshift shifter pin. signoff's port-buffer item gets a row whose reason starts with 'tool:'.
+     - Port-domain check with its tests.
+     - 5 (first use, on rowtest_central), 11 (divider)
+   * - R7
+     - medium
+     - The supply inductor and the decap resonate inside the scanned band, so pass and fail are not monotonic in frequency and a bisection can land anywhere. The droop at 0 pF is not an L di/dt figure, and the planned bank of us_lsup_x4 came too late in the order.
+     - A fixed log-spaced frequency grid, with the lowest failing rate printed beside the LC resonance. A bank of 16 us_lsup_x1 driving 50 fF each. A second method at 20 pF (Q/C droop and ring period). The study runs at tt, because it reports and does not gate.
+     - Supply-noise report. Hand check at 20 pF.
+     - 8
+   * - R8
+     - medium
+     - Some kit cells' NWell reaches 0.30 um past their side and down to y = 1.595 um, which left less PWell than NW.b1 to a VDDH NWell at the first margin. ThickGateOx 0.27 um inside two facing sides broke TGO.e. signoff's default neighbours reach only 0.24 um, so abutment would have shown neither.
+     - The VDDH NWell is 2.10 um, thick NMOS Activ 0.92 um and ThickGateOx 0.43 um from a cell side. ``library.abuts`` adds sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 and sg13g2_nor2b_1. The template check measures the kit's largest NWell overhang from the kit's GDS.
+     - Abutment with the added neighbours. Template check tests.
+     - 2
+   * - R9
+     - medium
+     - With all nine cells in one configuration, a fault in a late cell would fail the central cells' run, against the required order. Several steps of the plan were many issues long.
+     - Two configurations, ``central`` and ``core``, each with its own routed block. CI runs ``core`` only after ``central`` passes. Each step is about one issue of three hours.
+     - The order of ``.ci/run``.
+     - 1 (central), 12 (core)
+   * - R10
+     - medium
+     - With the 3.3 V side off, a floating input of us_lsdn_x1 drew up to 34 uA per bit from VDD (ff, 125 C), and us_isolo_x1 after it cannot stop that.
+     - A bench row bounds the VDD current of us_lsdn_x1 with A swept from 0 to VDD and VDDH off. A miss is listed, and an enable-gated down-shifter is then considered as an added cell.
+     - Floating-input row of us_lsdn_x1.
+     - 9
+
+Later review (issue 6)
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 20 18
+
+   * - Case
+     - Failing case
+     - Fix or rule
+     - Covered by
+     - Status
+   * - 1
+     - The planned Metal2 VDDH bar (vertical, 0.3 um short of the top and bottom edges) crosses the VDD rail. A block's power-strap via stack could put its Metal2 pad on the bar and join VDD to VDDH. At a VSS rail a pad of rail height leaves only 0.08 um to the bar.
+     - The bar lies wholly between the VDD rail and one VSS rail, with Metal2 spacing to a rail-height via pad at both ends. The numbers are keys under ``[vddh_pin]`` in ``template/double_height.toml``.
+     - Template check (step 2). A case in rowtest_central with a shifter's bar under a VDD strap (step 5).
+     - The template is fixed. The cells with a VDDH pin come in step 2.
+   * - 2
+     - ss_skew takes the ss section for both device types, so it weakens the thick PMOS loads too. Contention is worst with slow NMOS against fast PMOS, which is the kit's ``mos_sf`` section of ``cornerMOShv.lib``.
+     - The sizing sweep and the contention bench run ss_skew with ``mos_sf`` for the thick devices at VDD = 1.08 V, VDDH = 3.60 V and -40, 25 and 125 C. The limit of 2 is kept.
+     - ``benches/skew_probe.sp`` (``doc/skew_probe.md``). Sizing sweep (step 2). Contention bench (step 4).
+     - At the starting sizes the lowest pull-down to load current ratio is 0.461 with ``mos_ss`` and 0.405 with ``mos_sf``, both at 25 C. ``mos_sf`` lowers the ratio by 12% at each temperature. The sweep comes with us_lsup_x1 in step 2.
+   * - 3
+     - The routed test blocks would get 1.2 V kit buffers on their 3.3 V ports, as the divider would (R6).
+     - Both rowtest flows set ``DONT_BUFFER_PORTS = 1``, put dont_touch on the shifters and their 3.3 V nets, instantiate kit buffers on the 1.2 V ports only, and run the port-domain check. They carry the same 'tool:' row for signoff's port-buffer item.
+     - Port-domain check on rowtest_central (step 5) and rowtest_core (step 13).
+     - Not built yet. Listed in ``signoff/pending``.

@@ -119,6 +119,26 @@ def diffusion_contacts(frame, x0, activ_y0, activ_y1, template):
             rows[-1][1] + rules.metal1_endcap)
 
 
+def via1_stack(frame, x0, y0, x1, y1, template):
+    """A column of Via1 centred in a Metal1 box."""
+    rules = template.rules
+    size = rules.via1_size
+    pitch = size + rules.via1_space
+    margin = rules.metal1_via1_enclosure
+    if x1 - x0 < size + 2 * margin:
+        raise LayoutError(f"Metal1 {x0}..{x1} nm is too narrow for Via1")
+    count = (y1 - y0 - 2 * margin + rules.via1_space) // pitch
+    if count < 1:
+        raise LayoutError(f"no room for Via1 between {y0} and {y1} nm")
+    left = (x0 + x1 - size) // 2
+    left -= left % template.grid
+    start = y0 + (y1 - y0 - count * pitch + rules.via1_space) // 2
+    start -= start % template.grid
+    for index in range(count):
+        bottom = start + index * pitch
+        frame.box("Via1.drawing", left, bottom, left + size, bottom + size)
+
+
 def gate_contact(frame, contact_x0, contact_y0, template):
     """Poly head with one contact; returns the poly head box."""
     rules = template.rules
@@ -137,19 +157,20 @@ class Row:
     Columns alternate diffusion and gate from the left: d0 g0 d1 g1 ... dn.
     """
 
-    def __init__(self, x0, gates, template):
+    def __init__(self, x0, gates, template, gate_length=None):
         rules = template.rules
         self.template = template
+        self.length = rules.gate_length if gate_length is None else gate_length
         self.end = rules.activ_contact_enclosure + rules.contact_size + rules.contact_gate_space
-        self.pitch = rules.gate_length + 2 * rules.contact_gate_space + rules.contact_size
+        self.pitch = self.length + 2 * rules.contact_gate_space + rules.contact_size
         self.x0 = x0
         self.gates = gates
-        self.x1 = x0 + 2 * self.end + gates * rules.gate_length + (gates - 1) * (
-            self.pitch - rules.gate_length)
+        self.x1 = x0 + 2 * self.end + gates * self.length + (gates - 1) * (
+            self.pitch - self.length)
 
     def gate(self, index):
         left = self.x0 + self.end + index * self.pitch
-        return (left, left + self.template.rules.gate_length)
+        return (left, left + self.length)
 
     def contact_x(self, index):
         """Left edge of the contacts of diffusion column `index`."""
@@ -157,6 +178,66 @@ class Row:
         if index == 0:
             return self.x0 + rules.activ_contact_enclosure
         return self.gate(index - 1)[1] + rules.contact_gate_space
+
+
+def thick_oxide(frame, activ_boxes, template):
+    """ThickGateOx over thick devices: TGO.a past Activ, TGO.c past the gate ends."""
+    thick = template.thick
+    reach = max(thick.tgo_activ_enclosure, thick.tgo_gate_enclosure)
+    x0 = min(box[0] for box in activ_boxes) - thick.tgo_activ_enclosure
+    x1 = max(box[2] for box in activ_boxes) + thick.tgo_activ_enclosure
+    y0 = min(box[1] for box in activ_boxes) - reach
+    y1 = max(box[3] for box in activ_boxes) + reach
+    return frame.box("ThickGateOx.drawing", x0, y0, x1, y1)
+
+
+def thin_rows(template, nmos_width, pmos_width):
+    """Activ y ranges of a thin NMOS and PMOS row, counted from the row's VSS rail."""
+    rules = template.rules
+    nmos_bottom = template.ties.psd_half_height + rules.psd_nfet_gate_space
+    pmos_bottom = template.thin.nwell_bottom + rules.nwell_activ_enclosure
+    return (nmos_bottom, nmos_bottom + nmos_width), (pmos_bottom, pmos_bottom + pmos_width)
+
+
+def bridged_output_inverter(canvas, bridge_head, nmos, pmos):
+    """Thin inverter in the upper row driving Y, its gate fed from a poly head in the lower row.
+
+    The poly runs up beside the lower devices, through a gap at the right end of
+    the NWell tie, and jogs left just above the tie to the inverter's gate.
+    """
+    template = canvas.template
+    rules = template.rules
+    lower = canvas.half(upper=False)
+    upper = canvas.half(upper=True)
+    vdd_y = canvas.height // 2
+    bridge_x0 = (bridge_head[0] + bridge_head[2] - rules.poly_width) // 2
+    bridge_x0 -= bridge_x0 % template.grid
+    bridge = (bridge_x0, bridge_x0 + rules.poly_width)
+    nwell_tie(canvas, 0, bridge[0] - rules.poly_activ_space)
+
+    width = Row(0, 1, template).x1
+    inverter = Row(bridge[0] - rules.poly_activ_space - width, 1, template)
+    for y0, y1 in (nmos, pmos):
+        upper.box("Activ.drawing", inverter.x0, y0, inverter.x1, y1)
+    gate = inverter.gate(0)
+    jog_top = vdd_y + template.ties.activ_half_height + rules.poly_activ_space + rules.poly_width \
+        + 30
+    jog = (jog_top - rules.poly_width, jog_top)
+    lower.box("GatPoly.drawing", bridge[0], bridge_head[1], bridge[1], jog[1])
+    lower.box("GatPoly.drawing", gate[0], jog[0], bridge[1], jog[1])
+    upper.box("GatPoly.drawing", gate[0], nmos[0] - rules.poly_endcap, gate[1],
+              canvas.height - jog[0])
+
+    m1 = "Metal1.drawing"
+    strap = diffusion_contacts(upper, inverter.contact_x(0), *pmos, template)
+    upper.box(m1, strap[0], strap[1], strap[2], vdd_y)
+    strap = diffusion_contacts(upper, inverter.contact_x(0), *nmos, template)
+    upper.box(m1, strap[0], 0, strap[2], strap[3])
+    y_pmos = diffusion_contacts(upper, inverter.contact_x(1), *pmos, template)
+    y_nmos = diffusion_contacts(upper, inverter.contact_x(1), *nmos, template)
+    y_x1 = y_pmos[2]
+    pin(canvas, "Y", "Metal1", (y_x1 - template.pins.min_width, canvas.height - y_pmos[3], y_x1,
+                                canvas.height - y_nmos[1]))
 
 
 # RAILS, TIES AND WELLS

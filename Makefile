@@ -1,12 +1,12 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-CELLS ?= us_fill_dh us_isolo_x1
+CELLS ?= us_fill_dh us_isolo_x1 us_lsdn_x1 us_lsup_x1
 SET ?= central
 
 PYTHON := .venv/bin/python
 
-.PHONY: .venv test gds lef extract liberty verilog datasheets rowtest library signoff update-views clean
+.PHONY: .venv test gds lef check-template extract liberty verilog datasheets rowtest library signoff update-views clean
 
 # PYTHON ENVIRONMENT
 # pyenv shims are skipped, because they follow pyenv's own version choice.
@@ -50,6 +50,9 @@ gds: .venv
 lef: gds
 	$(PYTHON) -m usableshift.lef_build --gds build/gds --out build/lef --cells $(CELLS)
 
+check-template: gds
+	$(PYTHON) -m usableshift.check_template --gds build/gds --cells $(CELLS)
+
 extract: gds
 	signoff extract signoff/$(SET).toml
 
@@ -57,7 +60,7 @@ liberty verilog datasheets rowtest:
 	@echo "make $@: this stage is not built yet and is listed in signoff/pending" >&2
 	@exit 1
 
-library: gds lef
+library: gds lef check-template
 
 # SIGN-OFF
 signoff:

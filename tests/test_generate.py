@@ -27,7 +27,9 @@ def test_cells_sit_on_the_double_height_grid(tmp_path, name):
     box = boundary.bbox()
     assert (box.left, box.bottom, box.height()) == (0, 0, 7560)
     assert box.width() % 480 == 0
-    labels = {shape.text.string for shape in cell.shapes(layout.layer(8, 25)).each()}
+    labels = set()
+    for text_layer in ((8, 25), (10, 25)):
+        labels |= {shape.text.string for shape in cell.shapes(layout.layer(*text_layer)).each()}
     netlist = (template.ROOT / "cells" / f"{name}.spice").read_text()
     ports = next(line.split()[2:] for line in netlist.splitlines() if line.startswith(".subckt"))
     assert labels == set(ports)

@@ -1,5 +1,5 @@
-from usableshift.draw import (Canvas, Row, boundary, diffusion_contacts, gate_contact, nwell_tie,
-                              pin, rails, substrate_ties, thin_wells)
+from usableshift.draw import (Canvas, Row, boundary, bridged_output_inverter, diffusion_contacts,
+                              gate_contact, pin, rails, substrate_ties, thin_rows, thin_wells)
 
 NAME = "us_isolo_x1"
 WIDTH_SITES = 4
@@ -12,7 +12,6 @@ def build(template):
     rules = template.rules
     canvas = Canvas(NAME, WIDTH_SITES * template.site.width, template)
     lower = canvas.half(upper=False)
-    upper = canvas.half(upper=True)
     m1 = "Metal1.drawing"
     poly = "GatPoly.drawing"
     cont = rules.contact_size
@@ -22,11 +21,7 @@ def build(template):
     substrate_ties(canvas)
     thin_wells(canvas)
 
-    nmos_bottom = template.ties.psd_half_height + rules.psd_nfet_gate_space
-    nmos = (nmos_bottom, nmos_bottom + NMOS_WIDTH)
-    pmos_bottom = template.thin.nwell_bottom + rules.nwell_activ_enclosure
-    pmos = (pmos_bottom, pmos_bottom + PMOS_WIDTH)
-    rail_half = template.cell.rail_width // 2
+    nmos, pmos = thin_rows(template, NMOS_WIDTH, PMOS_WIDTH)
     vdd_y = canvas.height // 2
 
     # NAND2 IN THE LOWER ROW
@@ -70,35 +65,5 @@ def build(template):
     lower.box(m1, z_pmos[0], z_nmos[1], z_pmos[2], z_pmos[3])
     lower.box(m1, z_pmos[0], z_nmos[1], bridge_contact + cont + rules.metal1_endcap, z_nmos[3])
 
-    # poly bridge past the VDD rail into the upper row
-    bridge_x0 = (bridge_head[0] + bridge_head[2] - rules.poly_width) // 2
-    bridge_x0 -= bridge_x0 % template.grid
-    bridge = (bridge_x0, bridge_x0 + rules.poly_width)
-    tie_end = bridge[0] - rules.poly_activ_space
-    nwell_tie(canvas, 0, tie_end)
-
-    # INVERTER IN THE UPPER ROW
-    # PMOS: VDD | Z | Y   NMOS: VSS | Z | Y
-    inverter_right = bridge[0] - rules.poly_activ_space
-    width = Row(0, 1, template).x1
-    inverter = Row(inverter_right - width, 1, template)
-    for y0, y1 in (nmos, pmos):
-        upper.box("Activ.drawing", inverter.x0, y0, inverter.x1, y1)
-    gate = inverter.gate(0)
-    jog_top = vdd_y + template.ties.activ_half_height + rules.poly_activ_space + rules.poly_width \
-        + 30
-    jog = (jog_top - rules.poly_width, jog_top)
-    lower.box(poly, bridge[0], bridge_head[1], bridge[1], jog[1])
-    lower.box(poly, gate[0], jog[0], bridge[1], jog[1])
-    upper.box(poly, gate[0], nmos[0] - rules.poly_endcap, gate[1], canvas.height - jog[0])
-
-    vdd_strap = diffusion_contacts(upper, inverter.contact_x(0), *pmos, template)
-    upper.box(m1, vdd_strap[0], vdd_strap[1], vdd_strap[2], vdd_y)
-    vss_strap = diffusion_contacts(upper, inverter.contact_x(0), *nmos, template)
-    upper.box(m1, vss_strap[0], 0, vss_strap[2], vss_strap[3])
-    y_pmos = diffusion_contacts(upper, inverter.contact_x(1), *pmos, template)
-    y_nmos = diffusion_contacts(upper, inverter.contact_x(1), *nmos, template)
-    y_x1 = y_pmos[2]
-    y_x0 = y_x1 - pin_width
-    pin(canvas, "Y", "Metal1", (y_x0, canvas.height - y_pmos[3], y_x1, canvas.height - y_nmos[1]))
+    bridged_output_inverter(canvas, bridge_head, nmos, pmos)
     return canvas

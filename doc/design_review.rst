@@ -64,7 +64,7 @@ First review
      - medium
      - Some kit cells' NWell reaches 0.30 um past their side and down to y = 1.595 um, which left less PWell than NW.b1 to a VDDH NWell at the first margin. ThickGateOx 0.27 um inside two facing sides broke TGO.e. signoff's default neighbours reach only 0.24 um, so abutment would have shown neither.
      - The VDDH NWell is 2.10 um, thick NMOS Activ 0.92 um and ThickGateOx 0.43 um from a cell side. ``library.abuts`` adds sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 and sg13g2_nor2b_1. The template check measures the kit's largest NWell overhang from the kit's GDS.
-     - Abutment with the added neighbours. Template check tests.
+     - Abutment with the added neighbours passes for us_lsup_x1 and us_lsdn_x1 in ``signoff run signoff/central.toml``. ``make check-template`` measured the kit's overhang (0.300 um) and low edge (1.595 um) from the kit's GDS, and its tests in ``tests/test_check_template.py`` hold a case just past each limit. The first abutment run also failed TGO.e between two shifters mirrored about a VSS rail, so ThickGateOx now keeps 0.43 um from the top and bottom edges too.
      - 2
    * - R9
      - medium

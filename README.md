@@ -8,8 +8,8 @@ usableshift is a library of double-height level shifters and isolation cells for
 | --- | --- | --- | --- | --- | --- |
 | us_fill_dh | filler with well ties | | | VDD VSS | drawn |
 | us_isolo_x1 | Y = A & EN (EN low clamps Y low) | A, EN (VDD) | Y (VDD) | VDD VSS | drawn |
-| us_lsup_x1 | Y = A | A (VDD) | Y (VDDH) | VDD VDDH VSS | planned |
-| us_lsdn_x1 | Y = A | A (VDDH) | Y (VDD) | VDD VSS | planned |
+| us_lsup_x1 | Y = A | A (VDD) | Y (VDDH) | VDD VDDH VSS | drawn |
+| us_lsdn_x1 | Y = A | A (VDDH) | Y (VDD) | VDD VSS | drawn |
 | us_lsupen_x1 | Y = A & EN | A (VDD), EN (VDDH) | Y (VDDH) | VDD VDDH VSS | planned |
 | us_lsup_x4 | Y = A | A (VDD) | Y (VDDH) | VDD VDDH VSS | planned |
 | us_lsdn_x4 | Y = A | A (VDDH) | Y (VDD) | VDD VSS | planned |
@@ -22,17 +22,24 @@ Every item of the plan that is not built yet is a row of `signoff/pending`.
 | --- | --- | --- |
 | us_fill_dh | 0.96 x 7.56 | 7.26 |
 | us_isolo_x1 | 1.92 x 7.56 | 14.52 |
+| us_lsdn_x1 | 3.84 x 7.56 | 29.03 |
+| us_lsup_x1 | 11.52 x 7.56 | 87.09 |
 
 The areas are those that `signoff run signoff/central.toml` reported in build/signoff/central/report.json.
 
 us_isolo_x1 has its NAND2 in the lower row and its output inverter in the upper row. The NAND output crosses the VDD rail on poly through a gap in the NWell tie, so the cell is four sites wide.
 
+us_lsdn_x1 takes the 3.3 V input on a thick inverter in the lower row, with its NMOS below the thin NWell band and its PMOS inside it under one ThickGateOx. A thin inverter in the upper row drives Y.
+
+us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, the thick pull-downs, the VDDH NWell and the thick output NMOS. The VDDH NWell keeps 1.80 um of PWell to any thin NWell, including a neighbour's that reaches 0.30 um into the cell, and this sets the width at 24 sites, well above the 17 to 18 sites estimated in the plan. The pull-downs and loads come from the sweep in `studies/lsup_sizing/`. The VDDH pin is a Metal2 bar over the VDDH tie, kept between the lower VSS rail and the VDD rail.
+
 ## Using the library
 
 | Commands | What they do |
 | --- | --- |
-| `make library` | builds GDS and LEF of every cell under build/ (the main job) |
+| `make library` | builds GDS and LEF of every cell under build/ and runs the template check (the main job) |
 | `make test` | runs the unit tests |
+| `make check-template` | measures the thick-zone spacings of the built GDS against the layout rules and the kit's NWell overhang |
 | `make signoff` | runs `signoff run signoff/central.toml` |
 | `make update-views` | copies the built LEF into views/lef, which are the committed views |
 

@@ -44,16 +44,23 @@ test: .venv
 	$(PYTHON) -m pytest -q tests
 
 # VIEWS
-gds: .venv
-	$(PYTHON) -m usableshift.generate --out build/gds --cells $(CELLS)
+# The stamp keeps a second make from drawing every cell again when no source changed.
+GDS_STAMP := build/gds/.built
+GDS_SOURCES := template/double_height.toml $(wildcard usableshift/*.py usableshift/cells/*.py)
 
-lef: gds
+$(GDS_STAMP): .venv/.installed $(GDS_SOURCES)
+	$(PYTHON) -m usableshift.generate --out build/gds --cells $(CELLS)
+	touch $@
+
+gds: $(GDS_STAMP)
+
+lef: $(GDS_STAMP)
 	$(PYTHON) -m usableshift.lef_build --gds build/gds --out build/lef --cells $(CELLS)
 
-check-template: gds
+check-template: $(GDS_STAMP)
 	$(PYTHON) -m usableshift.check_template --gds build/gds --cells $(CELLS)
 
-extract: gds
+extract: $(GDS_STAMP)
 	signoff extract signoff/$(SET).toml
 
 liberty verilog datasheets rowtest:

@@ -28,7 +28,7 @@ First review
      - high
      - At the starting sizes (NMOS 1.0/0.45 against PMOS 0.3/0.45) the pull-down gives only about half the load's current at mid-rail at ss_skew, so us_lsup_x1 does not switch. A cell sized to just switch at 125 C still fails at 25 C and -40 C.
      - Sizes come from a schematic sweep at ss_skew over -40, 25 and 125 C that asks for at least twice the load's current from the pull-down at mid-rail. Every up-shifter bench runs at ss_skew over the three temperatures.
-     - Sizing sweep report. Contention bench at ss_skew. The process section is set by case 2 of the later review.
+     - The sizing sweep in ``studies/lsup_sizing/`` (report of the run of ``python3 studies/lsup_sizing/sweep.py`` on 19 December 2026) gives the drawn core a lowest margin of 2.46, at ss_skew with ``mos_sf`` and -40 C, and a transient of the drawn netlist switches at every point. The contention bench on the extracted cell comes in step 4.
      - 2 (sweep), 4 (bench)
    * - R3
      - high
@@ -100,7 +100,7 @@ Later review (issue 6)
      - ss_skew takes the ss section for both device types, so it weakens the thick PMOS loads too. Contention is worst with slow NMOS against fast PMOS, which is the kit's ``mos_sf`` section of ``cornerMOShv.lib``.
      - The sizing sweep and the contention bench run ss_skew with ``mos_sf`` for the thick devices at VDD = 1.08 V, VDDH = 3.60 V and -40, 25 and 125 C. The limit of 2 is kept.
      - ``benches/skew_probe.sp`` (``doc/skew_probe.md``). Sizing sweep (step 2). Contention bench (step 4).
-     - At the starting sizes the lowest pull-down to load current ratio is 0.461 with ``mos_ss`` and 0.405 with ``mos_sf``, both at 25 C. ``mos_sf`` lowers the ratio by 12% at each temperature. The sweep comes with us_lsup_x1 in step 2.
+     - At the starting sizes the lowest pull-down to load current ratio is 0.461 with ``mos_ss`` and 0.405 with ``mos_sf``, both at 25 C. ``mos_sf`` lowers the ratio by 12% at each temperature. The sizing sweep now runs ss_skew with both sections, and for the drawn core ``mos_sf`` is the harder one (2.46 against 2.59). For loads of 1.3 um and longer ``mos_ss`` is the harder one, so both stay in every run. The contention bench of step 4 must keep both.
    * - 3
      - The routed test blocks would get 1.2 V kit buffers on their 3.3 V ports, as the divider would (R6).
      - Both rowtest flows set ``DONT_BUFFER_PORTS = 1``, put dont_touch on the shifters and their 3.3 V nets, instantiate kit buffers on the 1.2 V ports only, and run the port-domain check. They carry the same 'tool:' row for signoff's port-buffer item.

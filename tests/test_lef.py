@@ -7,10 +7,11 @@ import klayout.db as db
 import pytest
 
 from usableshift import lef_build
-from usableshift.lef import GROUND, INOUT, INPUT, OUTPUT, POWER, LefError, write_lef
+from usableshift.lef import GROUND, INPUT, OUTPUT, POWER, LefError, write_lef
 
 CASES = Path(__file__).parent / "cases"
 CELLS = CASES / "lef_cells"
+CELLS_FILE = CELLS / "cells.toml"
 
 _spec = importlib.util.spec_from_file_location("lef_layouts", CASES / "lef_layouts.py")
 layouts = importlib.util.module_from_spec(_spec)
@@ -279,10 +280,23 @@ def test_kit_cell_with_metal2_pin_covers_same_metal(tmp_path):
                 assert (kit_pin ^ our_pin).is_empty(), name
 
 
-# NETLIST AND MODEL PARSERS
+# NETLIST AND CELLS FILE
 
-def test_cell_ports_in_netlist_order():
-    assert lef_build.cell_ports(CELLS, "us_test") == [
+REPOSITORY_PORTS = {
+    "us_fill_dh": [("VDD", POWER), ("VSS", GROUND)],
+    "us_isolo_x1": [("A", INPUT), ("EN", INPUT), ("Y", OUTPUT), ("VDD", POWER), ("VSS", GROUND)],
+    "us_lsdn_x1": [("A", INPUT), ("Y", OUTPUT), ("VDD", POWER), ("VSS", GROUND)],
+    "us_lsup_x1": [("A", INPUT), ("Y", OUTPUT), ("VDD", POWER), ("VDDH", POWER), ("VSS", GROUND)],
+}
+
+
+@pytest.fixture(scope="module")
+def library():
+    return lef_build.read_cells(CELLS_FILE)
+
+
+def test_cell_ports_in_netlist_order(library):
+    assert lef_build.cell_ports(CELLS, library, "us_test") == [
         ("A", INPUT),
         ("EN", INPUT),
         ("Y", OUTPUT),
@@ -292,37 +306,57 @@ def test_cell_ports_in_netlist_order():
     ]
 
 
-def test_ansi_header_directions():
-    assert lef_build.cell_ports(CELLS, "us_ansi") == [
-        ("A", INPUT),
-        ("A_N", INPUT),
-        ("Y", OUTPUT),
-        ("VDD", POWER),
+def test_netlist_order_wins_over_cells_file_order(library):
+    assert lef_build.cell_ports(CELLS, library, "us_order") == [
         ("VSS", GROUND),
+        ("Y", OUTPUT),
+        ("A", INPUT),
+        ("VDD", POWER),
     ]
 
 
-def test_inout_declaration(tmp_path):
-    (tmp_path / "us_pad.spice").write_text(".subckt us_pad P VDD VSS\n.ends\n")
-    (tmp_path / "us_pad.v").write_text("module us_pad (P);\n  inout P;\nendmodule\n")
-    assert lef_build.cell_ports(tmp_path, "us_pad") == [("P", INOUT), ("VDD", POWER), ("VSS", GROUND)]
+@pytest.mark.parametrize("cell", sorted(REPOSITORY_PORTS))
+def test_repository_cells(cell):
+    library = lef_build.read_cells(lef_build.CELLS_FILE)
+    assert lef_build.cell_ports(lef_build.NETLISTS, library, cell) == REPOSITORY_PORTS[cell]
 
 
 @pytest.mark.parametrize(
     ("cell", "match"),
     [
         ("us_garbled", r"us_garbled\.spice:2: port 'EN,' of \.subckt us_garbled is not a plain name"),
-        ("us_noverilog", r"us_noverilog\.v: Verilog model not found"),
         ("us_noends", r"us_noends\.spice:1: \.subckt us_noends has no \.ends"),
-        ("us_baddecl", r"us_baddecl\.v:3: cannot read declaration 'input A EN'"),
-        ("us_undeclared", r"us_undeclared\.v: port EN of .*us_undeclared\.spice has no input, output or inout"),
-        ("us_extra", r"us_extra\.v:4: port EN is not on the \.subckt line"),
         ("us_missing", r"us_missing\.spice: netlist not found"),
+        ("us_unlisted", r"lef_cells/cells\.toml: no cell us_unlisted \(key cell\.us_unlisted\)"),
+        (
+            "us_undeclared",
+            r"lef_cells/cells\.toml: cell\.us_undeclared: port EN of .*us_undeclared\.spice "
+            r"is in neither cell\.us_undeclared\.supplies nor cell\.us_undeclared\.pins",
+        ),
+        ("us_extra", r"lef_cells/cells\.toml: cell\.us_extra\.pins\.EN: not on the \.subckt line of .*us_extra\.spice"),
+        (
+            "us_extrasupply",
+            r"lef_cells/cells\.toml: cell\.us_extrasupply\.supplies\.VDDH: not on the \.subckt line of .*us_extrasupply\.spice",
+        ),
+        ("us_both", r"lef_cells/cells\.toml: cell\.us_both: VDD is in both cell\.us_both\.supplies and cell\.us_both\.pins"),
     ],
 )
-def test_bad_netlist_or_model_fails(cell, match):
+def test_bad_netlist_or_cells_entry_fails(library, cell, match):
     with pytest.raises(LefError, match=match):
-        lef_build.cell_ports(CELLS, cell)
+        lef_build.cell_ports(CELLS, library, cell)
+
+
+@pytest.mark.parametrize(
+    ("name", "match"),
+    [
+        ("garbled.toml", r"lef_cells/garbled\.toml: .*line 3"),
+        ("inout.toml", r"lef_cells/inout\.toml: cell\.us_test\.pins\.P\.direction: 'inout' is none of input, output"),
+        ("nothing.toml", r"lef_cells/nothing\.toml: no such file"),
+    ],
+)
+def test_bad_cells_file_fails(name, match):
+    with pytest.raises(LefError, match=match):
+        lef_build.read_cells(CELLS / name)
 
 
 def test_netlist_without_subckt_fails(tmp_path):
@@ -331,18 +365,11 @@ def test_netlist_without_subckt_fails(tmp_path):
         lef_build.read_subckt_ports(tmp_path / "us_test.spice", "us_test")
 
 
-def test_model_without_module_fails(tmp_path):
-    (tmp_path / "us_test.v").write_text("module us_other (A);\n  input A;\nendmodule\n")
-    with pytest.raises(LefError, match=r"us_test\.v: no module us_test"):
-        lef_build.read_directions(tmp_path / "us_test.v", "us_test")
-
-
 # COMMAND LINE
 
 def copy_cell(cell, folder):
     folder.mkdir(exist_ok=True)
-    for suffix in (".spice", ".v"):
-        shutil.copy(CELLS / f"{cell}{suffix}", folder / f"{cell}{suffix}")
+    shutil.copy(CELLS / f"{cell}.spice", folder / f"{cell}.spice")
 
 
 def test_command_builds_every_netlist(tmp_path):
@@ -351,7 +378,7 @@ def test_command_builds_every_netlist(tmp_path):
     (tmp_path / "gds").mkdir()
     layouts.build(tmp_path / "gds" / "us_test.gds")
     arguments = ["--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "lef"), "--netlists", str(netlists)]
-    assert lef_build.main(arguments) == 0
+    assert lef_build.main(arguments + ["--cells-file", str(CELLS_FILE)]) == 0
     assert list(read_lef(tmp_path / "lef" / "us_test.lef", "us_test")["pins"]) == [name for name, _ in layouts.PORTS]
 
 
@@ -360,7 +387,7 @@ def test_command_named_cells(tmp_path, capsys):
     copy_cell("us_test", netlists)
     (tmp_path / "gds").mkdir()
     layouts.build(tmp_path / "gds" / "us_test.gds")
-    folders = ["--gds", str(tmp_path / "gds"), "--netlists", str(netlists)]
+    folders = ["--gds", str(tmp_path / "gds"), "--netlists", str(netlists), "--cells-file", str(CELLS_FILE)]
     assert lef_build.main(folders + ["--out", str(tmp_path / "positional"), "us_test"]) == 0
     assert lef_build.main(folders + ["--out", str(tmp_path / "option"), "--cells", "us_test"]) == 0
     first = (tmp_path / "positional" / "us_test.lef").read_bytes()
@@ -370,29 +397,37 @@ def test_command_named_cells(tmp_path, capsys):
 def test_command_fails_on_netlist_without_gds(tmp_path, capsys):
     netlists = tmp_path / "cells"
     copy_cell("us_test", netlists)
-    copy_cell("us_ansi", netlists)
+    copy_cell("us_order", netlists)
     (tmp_path / "gds").mkdir()
     layouts.build(tmp_path / "gds" / "us_test.gds")
     arguments = ["--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "lef"), "--netlists", str(netlists)]
-    assert lef_build.main(arguments) == 1
-    assert "no GDS for us_ansi" in capsys.readouterr().err
+    assert lef_build.main(arguments + ["--cells-file", str(CELLS_FILE)]) == 1
+    assert "no GDS for us_order" in capsys.readouterr().err
     assert not (tmp_path / "lef").exists()
 
 
 def test_command_fails_on_garbled_netlist(tmp_path, capsys):
     arguments = ["--gds", str(tmp_path), "--out", str(tmp_path / "lef"), "--netlists", str(CELLS), "us_garbled"]
-    assert lef_build.main(arguments) == 1
+    assert lef_build.main(arguments + ["--cells-file", str(CELLS_FILE)]) == 1
     assert "us_garbled.spice:2:" in capsys.readouterr().err
     assert not (tmp_path / "lef").exists()
 
 
-def test_command_fails_on_missing_model(tmp_path, capsys):
-    arguments = ["--gds", str(tmp_path), "--out", str(tmp_path / "lef"), "--netlists", str(CELLS), "us_noverilog"]
+def test_command_fails_on_garbled_cells_file(tmp_path, capsys):
+    arguments = ["--gds", str(tmp_path), "--out", str(tmp_path / "lef"), "--netlists", str(CELLS), "us_test"]
+    assert lef_build.main(arguments + ["--cells-file", str(CELLS / "garbled.toml")]) == 1
+    assert "garbled.toml:" in capsys.readouterr().err
+    assert not (tmp_path / "lef").exists()
+
+
+def test_command_reads_project_cells_file_by_default(tmp_path, capsys):
+    arguments = ["--gds", str(tmp_path), "--out", str(tmp_path / "lef"), "--netlists", str(CELLS), "us_test"]
     assert lef_build.main(arguments) == 1
-    assert "us_noverilog.v: Verilog model not found" in capsys.readouterr().err
+    assert "usableshift/characterise/cells.toml: no cell us_test (key cell.us_test)" in capsys.readouterr().err
+    assert not (tmp_path / "lef").exists()
 
 
 def test_command_fails_on_empty_netlist_folder(tmp_path, capsys):
     arguments = ["--gds", str(tmp_path), "--out", str(tmp_path / "lef"), "--netlists", str(tmp_path)]
-    assert lef_build.main(arguments) == 1
+    assert lef_build.main(arguments + ["--cells-file", str(CELLS_FILE)]) == 1
     assert "no CELL.spice netlists" in capsys.readouterr().err

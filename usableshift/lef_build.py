@@ -3,19 +3,16 @@ import re
 import sys
 from pathlib import Path
 
-from usableshift.lef import GROUND, INOUT, INPUT, OUTPUT, POWER, LefError, write_lef
+from usableshift.characterise.cells import DEFAULT_PATH as CELLS_FILE
+from usableshift.characterise.cells import load
+from usableshift.characterise.measure import CharacteriseError
+from usableshift.lef import GROUND, INPUT, OUTPUT, POWER, LefError, write_lef
 
 NETLISTS = Path(__file__).resolve().parents[1] / "cells"
-SUPPLIES = {"VDD": POWER, "VDDH": POWER, "VSS": GROUND}
-DIRECTIONS = {"input": INPUT, "output": OUTPUT, "inout": INOUT}
+SUPPLY_KINDS = {"primary_power": POWER, "primary_ground": GROUND}
+DIRECTIONS = {"input": INPUT, "output": OUTPUT}
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-DECLARATION = re.compile(
-    r"(input|output|inout)\s+(?:(?:wire|reg|logic|tri|supply0|supply1)\s+)?"
-    r"([A-Za-z_]\w*(?:\s*,\s*[A-Za-z_]\w*)*)"
-)
-MODULE = re.compile(r"module\s+([A-Za-z_]\w*)\s*(?:\((.*)\))?", re.DOTALL)
-BLOCK_WORDS = {"endmodule", "endspecify", "specify", "end", "begin", "endcase", "endfunction", "endtask"}
 
 
 # SPICE NETLIST
@@ -75,112 +72,41 @@ def read_subckt_ports(path, cell):
     return ports
 
 
-# VERILOG MODEL
-
-def _verilog_statements(path):
-    text = path.read_text()
-
-    # Blank out comments and directives but keep the newlines, so line numbers stay right
-    text = re.sub(r"/\*.*?\*/", lambda match: re.sub(r"[^\n]", " ", match.group(0)), text, flags=re.DOTALL)
-    text = re.sub(r"//[^\n]*", "", text)
-    text = re.sub(r"^[ \t]*`[^\n]*", "", text, flags=re.MULTILINE)
-
-    statements = []
-    line = 1
-    for piece in text.split(";"):
-        start = line + piece[: len(piece) - len(piece.lstrip())].count("\n")
-        line += piece.count("\n")
-        words = piece.split()
-        while words and words[0] in BLOCK_WORDS:
-            if words[0] == "endmodule":
-                statements.append((start, "endmodule"))
-            words.pop(0)
-        if words:
-            statements.append((start, " ".join(words)))
-    return statements
-
-
-def read_directions(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"{path}: Verilog model not found")
-
-    directions = {}
-    module = None
-    seen = False
-    for number, statement in _verilog_statements(path):
-        if statement == "endmodule":
-            module = None
-            continue
-        if statement.startswith("module"):
-            match = MODULE.fullmatch(statement)
-            if not match:
-                raise LefError(f"{path}:{number}: cannot read module header")
-            module = match.group(1)
-            if module != cell:
-                continue
-            if seen:
-                raise LefError(f"{path}:{number}: second module {cell}")
-            seen = True
-
-            # Directions given in the header itself carry over to the names after them
-            direction = None
-            for item in (match.group(2) or "").split(","):
-                words = item.split()
-                if not words:
-                    continue
-                if words[0] in DIRECTIONS:
-                    declared = DECLARATION.fullmatch(" ".join(words))
-                    if not declared:
-                        raise LefError(f"{path}:{number}: cannot read port '{item.strip()}' in module header")
-                    direction = DIRECTIONS[declared.group(1)]
-                    words = declared.group(2).split()
-                if len(words) != 1 or not NAME.fullmatch(words[0]):
-                    raise LefError(f"{path}:{number}: cannot read port '{item.strip()}' in module header")
-                if direction:
-                    _declare(directions, words[0], direction, path, number)
-            continue
-
-        if module != cell or statement.split()[0] not in DIRECTIONS:
-            continue
-        if "[" in statement:
-            raise LefError(f"{path}:{number}: bus port in '{statement}' is not supported")
-        declared = DECLARATION.fullmatch(statement)
-        if not declared:
-            raise LefError(f"{path}:{number}: cannot read declaration '{statement}'")
-        for name in re.split(r"\s*,\s*", declared.group(2)):
-            _declare(directions, name, DIRECTIONS[declared.group(1)], path, number)
-
-    if not seen:
-        raise LefError(f"{path}: no module {cell}")
-    return directions
-
-
-def _declare(directions, name, direction, path, number):
-    if name in directions:
-        raise LefError(f"{path}:{number}: port {name} is declared twice")
-    directions[name] = (direction, number)
-
-
 # PORT LIST
 
-def cell_ports(netlists, cell):
+def read_cells(path):
+    try:
+        return load(path)
+    except CharacteriseError as error:
+        raise LefError(str(error)) from None
+
+
+def cell_ports(netlists, library, cell):
     spice = Path(netlists) / f"{cell}.spice"
-    verilog = Path(netlists) / f"{cell}.v"
     names = read_subckt_ports(spice, cell)
-    directions = read_directions(verilog, cell)
+    try:
+        entry = library.cell(cell)
+    except CharacteriseError as error:
+        raise LefError(str(error)) from None
+
+    key = f"cell.{cell}"
+    if both := sorted(set(entry.supplies) & set(entry.pins)):
+        raise LefError(f"{library.path}: {key}: {both[0]} is in both {key}.supplies and {key}.pins")
+    for name in entry.supplies:
+        if name not in names:
+            raise LefError(f"{library.path}: {key}.supplies.{name}: not on the .subckt line of {spice}")
+    for name in entry.pins:
+        if name not in names:
+            raise LefError(f"{library.path}: {key}.pins.{name}: not on the .subckt line of {spice}")
 
     ports = []
     for name in names:
-        if name in SUPPLIES:
-            ports.append((name, SUPPLIES[name]))
-        elif name in directions:
-            ports.append((name, directions[name][0]))
+        if name in entry.supplies:
+            ports.append((name, SUPPLY_KINDS[entry.supplies[name]]))
+        elif name in entry.pins:
+            ports.append((name, DIRECTIONS[entry.pins[name].direction]))
         else:
-            raise LefError(f"{verilog}: port {name} of {spice} has no input, output or inout declaration")
-    for name, (_, number) in sorted(directions.items()):
-        if name not in names and name not in SUPPLIES:
-            raise LefError(f"{verilog}:{number}: port {name} is not on the .subckt line of {spice}")
+            raise LefError(f"{library.path}: {key}: port {name} of {spice} is in neither {key}.supplies nor {key}.pins")
     return ports
 
 
@@ -190,7 +116,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m usableshift.lef_build")
     parser.add_argument("--gds", type=Path, required=True, help="folder with CELL.gds")
     parser.add_argument("--out", type=Path, required=True, help="folder for CELL.lef")
-    parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder with CELL.spice and CELL.v")
+    parser.add_argument("--netlists", type=Path, default=NETLISTS, help="folder with CELL.spice")
+    parser.add_argument("--cells-file", type=Path, default=CELLS_FILE, help="pin directions and supplies of each cell")
     parser.add_argument("--cells", dest="cell_option", nargs="+", default=[], metavar="CELL")
     parser.add_argument("cells", nargs="*", metavar="CELL")
     arguments = parser.parse_args(argv)
@@ -208,7 +135,8 @@ def main(argv=None):
             if missing:
                 raise LefError(f"{arguments.gds}: no GDS for {', '.join(missing)}")
 
-        ports = {cell: cell_ports(arguments.netlists, cell) for cell in cells}
+        library = read_cells(arguments.cells_file)
+        ports = {cell: cell_ports(arguments.netlists, library, cell) for cell in cells}
 
         arguments.out.mkdir(parents=True, exist_ok=True)
         for cell in cells:

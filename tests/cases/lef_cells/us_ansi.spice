@@ -1,2 +1,0 @@
-.subckt us_ansi A A_N Y VDD VSS
-.ends us_ansi

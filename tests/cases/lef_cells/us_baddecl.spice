@@ -1,2 +1,0 @@
-.subckt us_baddecl A EN Y VDD VSS
-.ends us_baddecl

@@ -1,0 +1,2 @@
+.subckt us_both A Y VDD VSS
+.ends us_both

@@ -1,0 +1,2 @@
+.subckt us_extrasupply A Y VDD VSS
+.ends us_extrasupply

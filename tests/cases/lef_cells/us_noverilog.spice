@@ -1,2 +1,0 @@
-.subckt us_noverilog A Y VDD VSS
-.ends us_noverilog

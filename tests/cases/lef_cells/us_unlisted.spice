@@ -1,0 +1,2 @@
+.subckt us_unlisted A Y VDD VSS
+.ends us_unlisted

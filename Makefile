@@ -6,7 +6,7 @@ SET ?= central
 
 PYTHON := .venv/bin/python
 
-.PHONY: .venv test gds lef check-template extract liberty verilog datasheets rowtest library signoff update-views clean
+.PHONY: .venv test gds lef check-template extract characterise liberty verilog datasheets rowtest library signoff update-views clean
 
 # PYTHON ENVIRONMENT
 # pyenv shims are skipped, because they follow pyenv's own version choice.
@@ -63,20 +63,34 @@ check-template: $(GDS_STAMP)
 extract: $(GDS_STAMP)
 	signoff extract signoff/$(SET).toml
 
-liberty verilog datasheets rowtest:
+characterise: extract lef
+	$(PYTHON) -m usableshift.characterise --config signoff/$(SET).toml --netlists build/extracted \
+	    --lef build/lef --out build/characterise --cells $(CELLS)
+
+liberty: characterise
+	$(PYTHON) -m usableshift.liberty --characterised build/characterise --set $(SET) \
+	    --out build/lib --cells $(CELLS)
+
+verilog: liberty
+	$(PYTHON) -m usableshift.verilog_models --lib build/lib/usableshift_$(SET)_typ_1p20V_3p30V_25C.lib \
+	    --out build/verilog
+
+datasheets rowtest:
 	@echo "make $@: this stage is not built yet and is listed in signoff/pending" >&2
 	@exit 1
 
-library: gds lef check-template
+library: gds lef check-template liberty verilog
 
 # SIGN-OFF
 signoff:
 	signoff run signoff/$(SET).toml
 
 # DEVELOPER STEPS
-update-views: lef
-	mkdir -p views/lef
+update-views: lef verilog
+	mkdir -p views/lef views/lib views/verilog
 	cp build/lef/*.lef views/lef/
+	cp build/lib/*.lib views/lib/
+	cp build/verilog/*.v views/verilog/
 
 clean:
 	rm -rf build

@@ -37,13 +37,35 @@ us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, th
 
 | Commands | What they do |
 | --- | --- |
-| `make library` | builds GDS and LEF of every cell under build/ and runs the template check (the main job) |
+| `make library` | builds GDS, LEF, the extracted netlists, Liberty at tt, ss and ff and the Verilog models under build/, and runs the template check (the main job) |
 | `make test` | runs the unit tests |
 | `make check-template` | measures the thick-zone spacings of the built GDS against the layout rules and the kit's NWell overhang |
 | `make signoff` | runs `signoff run signoff/central.toml` |
-| `make update-views` | copies the built LEF into views/lef, which are the committed views |
+| `make update-views` | copies the built LEF, Liberty and Verilog into views/, which are the committed views |
 
 `make library` and `make test` create `.venv` when it is missing, from the machine's Python 3.12 (found without HOME), with uv. The packages are in `pyproject.toml`, and ihp-gdsfactory 2.0.1 is added with `--no-deps`. The generators draw with `klayout.db`. The layer numbers come from ihp-gdsfactory where it imports, else from the table in `usableshift/layers.py`, and a unit test compares that table with the kit's `sg13g2.map`.
+
+## Views
+
+| View | Built by | Committed copy |
+| --- | --- | --- |
+| LEF abstract | `make lef`, from the GDS | `views/lef/CELL.lef` |
+| Liberty | `make liberty`, from our own ngspice runs on the netlists that `signoff extract` writes | `views/lib/usableshift_central_CORNER.lib` |
+| Verilog | `make verilog`, with specify delays from the tt Liberty | `views/verilog/CELL.v` |
+
+The Liberty files are named as the kit names its own (`typ_1p20V_3p30V_25C`, `slow_1p08V_3p00V_125C`, `fast_1p32V_3p60V_m40C`). The corners are read from the locked `signoff/central.limits.toml`. The characteriser (`usableshift/characterise/`) runs one ngspice process for each arc and corner over the kit's 7 by 7 slew and load grid, with one thread a run. The up-shifter's Y is characterised against VDDH and the down-shifter's A is driven from 0 to VDDH. Each pin names its `related_power_pin`, and the shifters carry `is_level_shifter` and `level_shifter_type`. The Verilog models give X on the output under `USE_POWER_PINS` while a supply that the cell needs is off.
+
+Delays at tt from `views/verilog` (the Liberty point at a 0.3294 ns input slew and 10 fF), beside sg13g2_buf_1 from the kit's Liberty at the same point:
+
+| Cell and arc | Rise (ps) | Fall (ps) |
+| --- | --- | --- |
+| us_isolo_x1 A to Y | 174 | 159 |
+| us_isolo_x1 EN to Y | 173 | 149 |
+| us_lsdn_x1 A to Y | 23 | 489 |
+| us_lsup_x1 A to Y | 346 | 751 |
+| sg13g2_buf_1 A to X | 161 | 158 |
+
+us_lsdn_x1's rise is short because its thick input inverter switches near 0.6 V, long before A reaches half of its 3.3 V swing, and at the slowest input slews the table's rise delay is negative. Its fall waits on the thick PMOS, whose gate sees only VDD.
 
 All geometry comes from `template/double_height.toml`, and the cell generators are in `usableshift/cells/`. Hand-written netlists in `cells/` are the LVS schematics.
 
@@ -51,4 +73,4 @@ All geometry comes from `template/double_height.toml`, and the cell generators a
 
 The project needs the machine's `signoff` command, which judges the built views with the kit's DRC deck, Magic and netgen, ngspice and OpenSTA. Nothing is signed off unless the last line of `signoff run` reads SIGNOFF PASS. Items that are not met yet are listed in `signoff/pending` with their reasons, and CI prints that list. The specification part, `signoff/central.limits.toml`, is a locked copy and is never edited here.
 
-`.ci/run` installs what it needs, runs `make test`, `make library` and one whole `signoff run signoff/central.toml`, prints `signoff/pending` and the wall time of each stage.
+`.ci/run` installs what it needs, runs `make test`, `make library` and one whole `signoff run signoff/central.toml`, prints `signoff/pending` and the wall time of each stage. The fill cell has no logic, so `benches/fill_leakage.sp` bounds its VDD leakage in place of the logic and arcs checks.

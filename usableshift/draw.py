@@ -1,10 +1,8 @@
-import os
-import tempfile
 from collections import defaultdict
-from pathlib import Path
 
 import klayout.db as kdb
 
+from usableshift.files import replace_atomically
 from usableshift.layers import layer as layer_number
 
 # Lengths are integer nm on a 1 nm database unit.
@@ -63,17 +61,7 @@ class Canvas:
         options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
         options.gds2_write_timestamps = False
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".gds.tmp")
-        os.close(handle)
-        try:
-            layout.write(temporary, options)
-            os.replace(temporary, path)
-        except BaseException:
-            os.unlink(temporary)
-            raise
-        return path
+        return replace_atomically(path, lambda temporary: layout.write(temporary, options))
 
 
 class Half:

@@ -1,8 +1,9 @@
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from usableshift.files import write_text
 
 INPUT = "INPUT"
 OUTPUT = "OUTPUT"
@@ -303,14 +304,8 @@ def write_lef(gds_path, cell_name, ports, out_path, site="CoreSite"):
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]
 
     # ATOMIC WRITE
-    temporary = out_path.with_name(f".{out_path.name}.{os.getpid()}.tmp")
     try:
-        with open(temporary, "w", newline="\n") as handle:
-            handle.write("\n".join(lines))
-        os.replace(temporary, out_path)
+        write_text(out_path, "\n".join(lines))
     except OSError as error:
         raise LefError(f"{out_path}: cannot write LEF ({error})") from None
-    finally:
-        if temporary.exists():
-            temporary.unlink()
     return out_path

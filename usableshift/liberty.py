@@ -1,11 +1,12 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from usableshift.files import write_text
 
 # Supply voltages by voltage_map name, as keys of the characteriser's corner record
 SUPPLY_KEYS = {"VDD": "vdd", "VDDH": "vddh", "VSS": None}
@@ -642,17 +643,10 @@ def _check_corner(cells, corner_name):
 
 
 def _write_atomic(out_path, text):
-    out_path = Path(out_path)
-    temporary = out_path.with_name(f".{out_path.name}.{os.getpid()}.tmp")
     try:
-        with open(temporary, "w", newline="\n") as handle:
-            handle.write(text)
-        os.replace(temporary, out_path)
+        write_text(out_path, text)
     except OSError as error:
         raise LibertyError(f"{out_path}: cannot write ({error.strerror})") from None
-    finally:
-        if temporary.exists():
-            temporary.unlink()
 
 
 def voltage_ranges_of(corners):

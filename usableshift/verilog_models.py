@@ -1,12 +1,12 @@
 import argparse
 import bisect
-import os
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from usableshift.liberty import expression_names, format_expression, parse_expression
+from usableshift.files import write_text
 
 # Table point of the specify delays: the kit's middle slew (index_1[3]) and a 10 fF load
 SPECIFY_SLEW = 0.3294
@@ -368,16 +368,10 @@ def verilog_text(model, source):
 
 
 def _write_atomic(out_path, text):
-    temporary = out_path.with_name(f".{out_path.name}.{os.getpid()}.tmp")
     try:
-        with open(temporary, "w", newline="\n") as handle:
-            handle.write(text)
-        os.replace(temporary, out_path)
+        write_text(out_path, text)
     except OSError as error:
         raise ModelError(f"{out_path}: cannot write ({error.strerror})") from None
-    finally:
-        if temporary.exists():
-            temporary.unlink()
 
 
 def write_models(liberty_path, out_folder, cells=None):

@@ -1,10 +1,10 @@
 import json
-import os
 import re
-import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from usableshift.files import write_text
 
 from . import measure
 from .corners import liberty_name
@@ -93,13 +93,4 @@ def text(document):
 
 def write(path, document):
     """Through a temporary file in the same folder, so that no reader sees half a file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as file:
-            file.write(text(document))
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    write_text(path, text(document))

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from usableshift import generate, lef_build
 from usableshift.characterise import cells, corners, decks, measure, simulate, tables
 from usableshift.characterise.__main__ import main
 from usableshift.characterise.measure import CharacteriseError
@@ -309,8 +310,11 @@ def test_the_command_fails_on_an_unknown_corner(tmp_path, capsys):
 def extracted(tmp_path):
     """us_lsup_x1 as signoff extracts it, in a copy of the project's inputs."""
     copy = tmp_path / "project"
-    for folder in ("signoff", "cells", "build/gds"):
+    for folder in ("signoff", "cells"):
         shutil.copytree(ROOT / folder, copy / folder)
+    assert generate.main(["--out", str(copy / "build/gds")]) == 0
+    assert lef_build.main(["--gds", str(copy / "build/gds"), "--out", str(copy / "build/lef"),
+                           "--netlists", str(copy / "cells")]) == 0
     done = subprocess.run(["signoff", "extract", "signoff/central.toml"], cwd=copy, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     return copy / "build/extracted/us_lsup_x1.spice"

@@ -187,6 +187,18 @@ def thin_rows(template, nmos_width, pmos_width):
     return (nmos_bottom, nmos_bottom + nmos_width), (pmos_bottom, pmos_bottom + pmos_width)
 
 
+def inverter_straps(frame, inverter, nmos, pmos):
+    """Source straps of a one-gate row to its rails; returns the drain contact columns (PMOS, NMOS)."""
+    template = frame.canvas.template
+    m1 = "Metal1.drawing"
+    strap = diffusion_contacts(frame, inverter.contact_x(0), *pmos, template)
+    frame.box(m1, strap[0], strap[1], strap[2], frame.canvas.height // 2)
+    strap = diffusion_contacts(frame, inverter.contact_x(0), *nmos, template)
+    frame.box(m1, strap[0], 0, strap[2], strap[3])
+    return (diffusion_contacts(frame, inverter.contact_x(1), *pmos, template),
+            diffusion_contacts(frame, inverter.contact_x(1), *nmos, template))
+
+
 def bridged_output_inverter(canvas, bridge_head, nmos, pmos):
     """Thin inverter in the upper row driving Y, its gate fed from a poly head in the lower row.
 
@@ -216,13 +228,7 @@ def bridged_output_inverter(canvas, bridge_head, nmos, pmos):
     upper.box("GatPoly.drawing", gate[0], nmos[0] - rules.poly_endcap, gate[1],
               canvas.height - jog[0])
 
-    m1 = "Metal1.drawing"
-    strap = diffusion_contacts(upper, inverter.contact_x(0), *pmos, template)
-    upper.box(m1, strap[0], strap[1], strap[2], vdd_y)
-    strap = diffusion_contacts(upper, inverter.contact_x(0), *nmos, template)
-    upper.box(m1, strap[0], 0, strap[2], strap[3])
-    y_pmos = diffusion_contacts(upper, inverter.contact_x(1), *pmos, template)
-    y_nmos = diffusion_contacts(upper, inverter.contact_x(1), *nmos, template)
+    y_pmos, y_nmos = inverter_straps(upper, inverter, nmos, pmos)
     y_x1 = y_pmos[2]
     pin(canvas, "Y", "Metal1", (y_x1 - template.pins.min_width, canvas.height - y_pmos[3], y_x1,
                                 canvas.height - y_nmos[1]))

@@ -1,6 +1,6 @@
 from usableshift.draw import (Canvas, Row, boundary, contact_rows, diffusion_contacts, gate_contact,
-                              nwell_tie, pin, rails, substrate_ties, thin_rows, thin_wells,
-                              via1_stack)
+                              inverter_straps, nwell_tie, pin, rails, substrate_ties, thin_rows,
+                              thin_wells, via1_stack)
 
 NAME = "us_lsup_x1"
 WIDTH_SITES = 24
@@ -71,12 +71,7 @@ def build(template):
     lower.box(poly, gate[0], a_wire[0], gate[1], height - thin_nmos[0] + rules.poly_endcap)
     nwell_tie(canvas, 0, gate[0] - rules.poly_activ_space)
 
-    strap = diffusion_contacts(upper, inverter.contact_x(0), *thin_pmos, template)
-    upper.box(m1, strap[0], strap[1], strap[2], vdd_y)
-    strap = diffusion_contacts(upper, inverter.contact_x(0), *thin_nmos, template)
-    upper.box(m1, strap[0], 0, strap[2], strap[3])
-    an_pmos = diffusion_contacts(upper, inverter.contact_x(1), *thin_pmos, template)
-    an_nmos = diffusion_contacts(upper, inverter.contact_x(1), *thin_nmos, template)
+    an_pmos, an_nmos = inverter_straps(upper, inverter, thin_nmos, thin_pmos)
     upper.box(m1, an_nmos[0], an_nmos[1], an_nmos[2], an_pmos[3])
 
     pin(canvas, "A", "Metal1", (a_contact - endcap, a_wire[0] - 110,

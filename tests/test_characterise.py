@@ -33,8 +33,22 @@ def test_corners_come_from_the_locked_file():
 
 
 def test_liberty_names_of_the_three_corners():
-    names = {corner.name: corners.liberty_name(corner) for corner in corners.read(ROOT / "signoff/central.toml")}
+    names = {corner.name: corners.liberty_name(corner) for corner in corners.read(ROOT / "signoff/central.toml")
+             if corner.liberty}
     assert names == {"tt": "typ_1p20V_3p30V_25C", "ss": "slow_1p08V_3p00V_125C", "ff": "fast_1p32V_3p60V_m40C"}
+
+
+def test_the_contention_corners_have_no_liberty():
+    found = {corner.name: corner for corner in corners.read(ROOT / "signoff/central.toml")}
+    assert not found["ss_skew"].liberty and not found["sf_skew"].liberty
+    assert found["tt"].liberty == ("build/lib/usableshift_central_typ_1p20V_3p30V_25C.lib",)
+
+
+def test_a_corner_lib_that_is_no_list_fails(tmp_path):
+    path = tmp_path / "set.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nlib = "x.lib"\n')
+    with pytest.raises(CharacteriseError, match=r"set.toml: corner\[0\]: lib of corner tt is not a list"):
+        corners.read(path)
 
 
 def test_liberty_name_follows_the_values():

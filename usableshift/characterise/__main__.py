@@ -28,7 +28,7 @@ def main(argv=None):
     parser.add_argument("--lef", required=True, help="folder of CELL.lef, for the area")
     parser.add_argument("--out", required=True, help="folder for CELL/CORNER.json and the run folders")
     parser.add_argument("--cells", nargs="+", help="default: the configuration's library.cells")
-    parser.add_argument("--corners", nargs="+", help="default: every corner of the configuration")
+    parser.add_argument("--corners", nargs="+", help="default: every corner with a lib in the configuration")
     parser.add_argument("--description", default=cells.DEFAULT_PATH, help="cell description (default: %(default)s)")
     parser.add_argument("--workers", type=int, default=os.cpu_count(), help="parallel ngspice runs (default: %(default)s)")
     arguments = parser.parse_args(argv)
@@ -43,7 +43,10 @@ def main(argv=None):
         by_name = {corner.name: corner for corner in every}
         if unknown := [name for name in arguments.corners or [] if name not in by_name]:
             raise CharacteriseError(f"{arguments.config}: no corner {', '.join(unknown)} (it has {', '.join(by_name)})")
-        wanted = [by_name[name] for name in arguments.corners] if arguments.corners else every
+        # The contention corners have no Liberty, so only corners that name a lib are characterised
+        wanted = [by_name[name] for name in arguments.corners] if arguments.corners else [corner for corner in every if corner.liberty]
+        if not wanted:
+            raise CharacteriseError(f"{arguments.config}: no corner has a lib")
         for corner in wanted:
             corners.liberty_name(corner)
             for cell in chosen:

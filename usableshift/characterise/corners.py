@@ -14,6 +14,7 @@ class Corner:
     vdd: float
     temp: float
     params: tuple
+    liberty: tuple = ()     # the configuration's lib paths of this corner
 
     def value(self, name):
         """vdd, or one of the corner's params, in volts."""
@@ -83,8 +84,11 @@ def read(config):
         key = origin[name, "name"]
         try:
             params = entry.get("params", {})
+            liberty = entry.get("lib", [])
+            if not isinstance(liberty, list) or not all(isinstance(item, str) for item in liberty):
+                raise CharacteriseError(f"{origin[name, 'lib']}: lib of corner {name} is not a list of paths")
             found.append(Corner(name, str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
-                                tuple((param, float(value)) for param, value in params.items())))
+                                tuple((param, float(value)) for param, value in params.items()), tuple(liberty)))
         except KeyError as error:
             raise CharacteriseError(f"{key}: corner {name} has no key {error.args[0]}") from None
         except (TypeError, ValueError, AttributeError) as error:

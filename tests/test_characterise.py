@@ -291,7 +291,7 @@ def test_the_document_has_the_writers_schema(tmp_path):
     cell = dataclasses.replace(cell, pins={"A": cell.pins["A"], "Y": dataclasses.replace(cell.pins["Y"], function="A")},
                                arcs=(cells.Arc("A", "Y", ((),)),))
     document = tables.assemble(library, cell, corner, {"A_Y": arc, "leakage": leakage}, lef)
-    assert list(document) == ["cell", "corner", "area", "pg_pins", "level_shifter", "index_1", "index_2", "pins", "arcs", "leakage"]
+    assert list(document) == ["cell", "corner", "area", "pg_pins", "level_shifter", "isolation", "index_1", "index_2", "pins", "arcs", "leakage"]
     assert document["corner"] == {"name": "tt", "process": "tt", "vdd": 1.2, "vddh": 3.3, "temp": 25, "liberty_name": "typ_1p20V_3p30V_25C"}
     assert document["pins"]["A"] == {"direction": "input", "related_power_pin": "VDD", "related_ground_pin": "VSS", "signal_level": "VDD",
                                       "rise_capacitance": 0.002, "fall_capacitance": 0.003}
@@ -354,3 +354,25 @@ def test_the_middle_point_agrees_with_a_hand_written_deck(tmp_path):
     assert (library.slews[3], library.loads[3]) == (0.3294, 0.0648)
     assert result.values["delay"]["rise"][0, 0, 0] == pytest.approx(expected["cell_rise"], rel=0.02)
     assert result.values["delay"]["fall"][0, 0, 0] == pytest.approx(expected["cell_fall"], rel=0.02)
+
+
+# ISOLATION
+
+def test_the_clamp_follows_the_function():
+    library = cells.load()
+    assert library.cell("us_isolo_x1").isolation == {"enable": "EN", "enable_level": 0, "clamp": 0, "data": ["A"]}
+    assert library.cell("us_lsupen_x1").isolation == {"enable": "EN", "enable_level": 0, "clamp": 0, "data": ["A"]}
+    assert library.cell("us_lsup_x1").isolation is None
+
+
+@pytest.mark.parametrize("function, expected", [("A & B", [(0, 0)]), ("A | !B", [(0, 1)]), ("!(A | B)", [(1, 0)]),
+                                                ("A ^ B", []), ("B", [(0, 0), (1, 1)])])
+def test_clamp_levels_of_each_function(function, expected):
+    text = (CASES / "cells_base.toml").read_text().replace('function = "A & B"', f'function = "{function}"')
+    table = tomllib.loads(text)
+    cell = cells._cell(cells._Reader("case"), "us_and", table["cell"]["us_and"] | {"arcs": []}, table["voltages"])
+    assert cells.clamp(cell, "B") == expected
+    if len(expected) != 1:
+        with pytest.raises(CharacteriseError, match="case: cell.us_and.isolation.enable: no single level of B"):
+            cells._cell(cells._Reader("case"), "us_and", table["cell"]["us_and"] | {"arcs": [], "isolation": {"enable": "B"}},
+                        table["voltages"])

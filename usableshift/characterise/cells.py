@@ -40,6 +40,7 @@ class Cell:
     pins: dict
     arcs: tuple
     level_shifter: dict | None
+    isolation: dict | None = None   # enable, enable_level, clamp, data
 
     @property
     def inputs(self):
@@ -225,6 +226,30 @@ class _Reader:
                 self.fail(f"{key}.{name}", f"unknown key (known: {', '.join(allowed)})")
 
 
+def clamp(cell, enable):
+    """(enable level, output level) for the one level of the enable input that fixes every output."""
+    data = [name for name in cell.inputs if name != enable]
+    found = []
+    for level in (0, 1):
+        outputs = {cell.output_level(output, dict(zip(data, values)) | {enable: level})
+                   for output in cell.outputs for values in itertools.product((0, 1), repeat=len(data))}
+        if len(outputs) == 1:
+            found.append((level, outputs.pop()))
+    return found
+
+
+def _isolation(read, key, cell, fields):
+    where = f"{key}.isolation"
+    read.known(fields, where, ("enable",))
+    enable = read.text(fields, where, "enable", cell.inputs)
+    found = clamp(cell, enable)
+    if len(found) != 1:
+        read.fail(f"{where}.enable", f"no single level of {enable} holds the output at one value")
+    level, value = found[0]
+    return {"enable": enable, "enable_level": level, "clamp": value,
+            "data": [name for name in cell.inputs if name != enable]}
+
+
 def load(path=DEFAULT_PATH):
     path = Path(path)
     try:
@@ -252,7 +277,7 @@ def _cell(read, name, entry, voltages):
     key = f"cell.{name}"
     if not isinstance(entry, dict):
         read.fail(key, "is not a table")
-    read.known(entry, key, ("supplies", "pins", "arcs", "level_shifter"))
+    read.known(entry, key, ("supplies", "pins", "arcs", "level_shifter", "isolation"))
     supplies = read.table(entry, key, "supplies")
     for supply in supplies:
         read.text(supplies, f"{key}.supplies", supply, SUPPLY_TYPES)
@@ -288,6 +313,9 @@ def _cell(read, name, entry, voltages):
         read.text(shifter, f"{key}.level_shifter", "input_voltage", list(voltages))
         read.text(shifter, f"{key}.level_shifter", "output_voltage", list(voltages))
     cell = Cell(name, dict(supplies), pins, (), dict(shifter) if shifter else None)
+    isolation = read.table(entry, key, "isolation", optional=True)
+    if isolation is not None:
+        cell = dataclasses.replace(cell, isolation=_isolation(read, key, cell, isolation))
     arcs = entry.get("arcs", [])
     if not isinstance(arcs, list):
         read.fail(f"{key}.arcs", "is not a list of tables")

@@ -77,6 +77,7 @@ def assemble(library, cell, corner, results, lef):
         "area": area(lef, cell.name),
         "pg_pins": {name: {"type": kind, "voltage_name": name} for name, kind in cell.supplies.items()},
         "level_shifter": cell.level_shifter,
+        "isolation": cell.isolation,
         "index_1": list(library.slews),
         "index_2": list(library.loads),
         "pins": pins,

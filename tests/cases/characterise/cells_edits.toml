@@ -90,3 +90,17 @@ name = "garbled_toml"
 line = 'pin = "Y"'
 replace = 'pin = "Y'
 says = ["cells.toml", "line 20"]
+
+[[edit]]
+name = "isolation_enable_unknown"
+line = 'supplies = {VDD = "primary_power", VSS = "primary_ground"}'
+replace = """supplies = {VDD = "primary_power", VSS = "primary_ground"}
+isolation = {enable = "C"}"""
+says = ["cell.us_and.isolation.enable", "'C' is none of A, B"]
+
+[[edit]]
+name = "isolation_key_unknown"
+line = 'supplies = {VDD = "primary_power", VSS = "primary_ground"}'
+replace = """supplies = {VDD = "primary_power", VSS = "primary_ground"}
+isolation = {enable = "B", clamp = 1}"""
+says = ["cell.us_and.isolation.clamp", "unknown key"]

@@ -65,6 +65,20 @@ def test_a_corner_without_vdd_fails(tmp_path):
         corners.read(path)
 
 
+def test_the_error_names_the_entry_at_fault(tmp_path):
+    path = tmp_path / "limits.toml"
+    good = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+    path.write_text(good + '[[corner]]\nname = "ss"\nprocess = "ss"\ntemp = 125\n')
+    with pytest.raises(CharacteriseError, match=r"limits.toml: corner\[1\]: corner ss has no key vdd"):
+        corners.read(path)
+    path.write_text(good + '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.08\ntemp = 125\nlib = "x.lib"\n')
+    with pytest.raises(CharacteriseError, match=r"limits.toml: corner\[1\]: lib of corner ss is not a list"):
+        corners.read(path)
+    path.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\ntemp = 125\n' + good)
+    with pytest.raises(CharacteriseError, match=r"limits.toml: corner\[0\]: corner ss has no key vdd"):
+        corners.read(path)
+
+
 def test_corner_entries_of_one_name_add_up(tmp_path):
     (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
                                           'params = {vddh = 3.3}\n')

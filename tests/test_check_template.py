@@ -56,6 +56,21 @@ def test_clean_cell_passes(tmp_path, kit_gds, capsys):
     assert "kit  nwell_low_edge  1.595 >= 1.595  ok" in output
 
 
+def test_neighbour_band_stays_inside_the_cell_height():
+    kit = check_template.KitNumbers(Path("kit.gds"), 300, ["kit_slgcp"], 1595, ["kit_dlhq"], 2)
+    band = check_template.neighbour_band(db.Box(0, 0, 7200, 7560), kit)
+    assert sorted((box.left, box.bottom, box.right, box.top) for box in (shape.bbox() for shape in band.each())) == [
+        (-300, 1595, 300, 5965), (6900, 1595, 7500, 5965)]
+
+
+def test_vddh_drawn_in_a_subcell_passes_alike(tmp_path, kit_gds, capsys):
+    code, flat = run(tmp_path, kit_gds, capsys)
+    assert code == 0, flat
+    code, nested = run(tmp_path, kit_gds, capsys, vddh_in_subcell=True)
+    assert code == 0, nested
+    assert nested == flat
+
+
 # LIMITS
 
 LIMITS = [

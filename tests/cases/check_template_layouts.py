@@ -57,6 +57,7 @@ def build_cell(
     left_nmos=None,
     label_position=None,
     vdd_short=False,
+    vddh_in_subcell=False,
 ):
     """A shifter-like cell: thin zone, PWell gap, VDDH NWell with thick PMOS, thick NMOS."""
     layout = db.Layout()
@@ -94,6 +95,11 @@ def build_cell(
     _box(cell, layout, THICK_GOX, tgo_left, 730, tgo_right, 2670)
 
     # VDDH TIE AND PIN
+    # With vddh_in_subcell they are drawn in a child cell placed at the origin.
+    top = cell
+    if vddh_in_subcell:
+        cell = layout.create_cell(f"{name}_vddh")
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     bar = (vddh_right - 500, vddh_right - 200)
     if vddh_tie:
         _box(cell, layout, ACTIV, bar[0], 2700, bar[1], 3000)

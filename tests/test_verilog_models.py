@@ -314,3 +314,60 @@ def test_unknown_related_supply_fails(library, tmp_path):
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(ModelError, match=r"none.lib: cannot read"):
         write_models(tmp_path / "none.lib", tmp_path / "v")
+
+
+# ISOLATION CLAMP
+
+ISOLATION = Path(__file__).parent / "cases" / "ramps" / "isolation.lib"
+
+
+def test_clamp_holds_with_vdd_off(tmp_path):
+    (model,) = write_models(ISOLATION, tmp_path, ["us_lsupen_x1"])
+    assert ("    assign Y = (EN === 1'b0 && VDDH === 1'b1 && VSS === 1'b0) ? 1'b0\n"
+            "        : (VDD === 1'b1 && VDDH === 1'b1 && VSS === 1'b0) ? (A & EN) : 1'bx;\n"
+            "`else\n    assign Y = A & EN;\n`endif") in model.read_text()
+
+
+def test_clamp_that_adds_nothing_leaves_the_model_as_it_was(models, tmp_path):
+    (model,) = write_models(ISOLATION, tmp_path, ["us_isolo_x1"])
+    line = "    assign Y = (VDD === 1'b1 && VSS === 1'b0) ? (A & EN) : 1'bx;"
+    assert line in model.read_text() and line in (models / "us_isolo_x1.v").read_text()
+    assert "EN ===" not in model.read_text()
+
+
+def test_clamp_testbench(tmp_path):
+    write_models(ISOLATION, tmp_path / "v", ["us_lsupen_x1"])
+    lines = simulate([ISOLATION.parent / "tb_lsupen_clamp.v", tmp_path / "v" / "us_lsupen_x1.v"], tmp_path, "-DUSE_POWER_PINS")
+    assert [line for line in lines if line.startswith("FAIL")] == []
+    assert "PASS A=1 EN=0 VDD off" in lines and "PASS A=1 EN=1 VDD off" in lines
+    assert len([line for line in lines if line.startswith("PASS")]) == 10
+
+
+def test_clamp_level_and_value_come_from_the_function(tmp_path):
+    path = tmp_path / "or.lib"
+    path.write_text(ISOLATION.read_text().replace('function : "A & EN";', 'function : "A | !EN";', 1))
+    library = read_liberty(path)
+    cell = [cell for cell in library.children("cell") if cell.arguments == ["us_lsupen_x1"]][0]
+    clamp = verilog_models.cell_model(path, library, cell).rules["Y"].clamp
+    assert (clamp.enable, clamp.level, clamp.value) == ("EN", 0, 1)
+    (model,) = write_models(path, tmp_path / "v", ["us_lsupen_x1"])
+    assert "(EN === 1'b0 && VDDH === 1'b1 && VSS === 1'b0) ? 1'b1" in model.read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "A & EN";', 'function : "A ^ EN";', r":\d+: cell us_lsupen_x1 pin Y: no single level of EN holds Y"),
+    ("isolation_cell_enable_pin : true;", "isolation_cell_enable_pin : yes;",
+     r":\d+: cell us_lsupen_x1 pin EN: isolation_cell_enable_pin is 'yes', not true or false"),
+    ("isolation_cell_data_pin : true;", "isolation_cell_enable_pin : true;",
+     r":\d+: cell us_lsupen_x1: more than one isolation_cell_enable_pin"),
+    ('      function : "A & EN";', '      isolation_cell_enable_pin : true;\n      function : "A & EN";',
+     r":\d+: cell us_lsupen_x1 pin Y: isolation_cell_enable_pin on an output"),
+])
+def test_bad_isolation_enable_fails(tmp_path, old, new, message):
+    path = tmp_path / "broken.lib"
+    text = ISOLATION.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ModelError, match=rf"{re.escape(str(path))}{message}"):
+        write_models(path, tmp_path / "v")
+    assert not (tmp_path / "v").exists()

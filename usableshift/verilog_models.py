@@ -1,5 +1,6 @@
 import argparse
 import bisect
+import itertools
 import re
 import sys
 from dataclasses import dataclass, field
@@ -143,6 +144,90 @@ def read_liberty(path):
     return libraries[0]
 
 
+# SUPPLY RULE
+# Both the models and the supply-ramp bench decide Y with SupplyRule.value, so the two
+# sides of the bench cannot follow different rules.
+
+SUPPLY_MINIMUM = 0.9  # a power supply is on at or above this share of its corner value
+X = "x"
+
+
+@dataclass(frozen=True)
+class Clamp:
+    enable: str
+    level: int      # the level of the enable that fixes the output
+    value: int
+    supplies: tuple  # the enable's power and the output's own power and ground
+
+
+@dataclass(frozen=True)
+class SupplyRule:
+    output: str
+    needs: tuple
+    clamp: Clamp | None = None
+
+    def value(self, on, seen, function):
+        """Y as 0, 1 or X, from {supply: on} and the inputs as the cell sees them ({pin: 0 or 1}).
+
+        The clamp holds wherever its own supplies are on, even with another needed supply off.
+        Otherwise Y is X while any needed supply is off, and else function(seen).
+        """
+        clamp = self.clamp
+        if clamp and seen[clamp.enable] == clamp.level and all(on[supply] for supply in clamp.supplies):
+            return clamp.value
+        if not all(on[supply] for supply in self.needs):
+            return X
+        return function(seen)
+
+    @property
+    def clamp_matters(self):
+        """Whether the clamp gives a value where the needed supplies alone would give X."""
+        return self.clamp is not None and not set(self.needs) <= set(self.clamp.supplies)
+
+
+def supply_on(volts, nominal):
+    return volts >= SUPPLY_MINIMUM * nominal
+
+
+def supply_rule(output, related, reads, function, inputs, enable=None):
+    """The rule of one output.
+
+    related gives (power, ground) of every pin, reads the inputs that the output's function reads,
+    function(levels) its value for {input: 0 or 1}, and enable the isolation enable pin, if any.
+    Raises ValueError where no single level of the enable fixes the output.
+    """
+    needed = [related[output]] + [related[pin] for pin in sorted(reads)]
+    needs = tuple(sorted({power for power, _ in needed}) + sorted({ground for _, ground in needed}))
+    if enable is None:
+        return SupplyRule(output, needs)
+
+    data = [pin for pin in inputs if pin != enable]
+    fixing = []
+    for level in (0, 1):
+        values = {function(dict(zip(data, state)) | {enable: level}) for state in itertools.product((0, 1), repeat=len(data))}
+        if len(values) == 1:
+            fixing.append((level, values.pop()))
+    if len(fixing) != 1:
+        raise ValueError(f"no single level of {enable} holds {output} at one value")
+    level, value = fixing[0]
+    power, ground = related[output]
+    supplies = tuple(sorted({related[enable][0], power})) + (ground,)
+    return SupplyRule(output, needs, Clamp(enable, level, value, supplies))
+
+
+def evaluate(tree, levels):
+    """The value (0 or 1) of a parsed Liberty expression for {name: 0 or 1}."""
+    kind = tree[0]
+    if kind == "var":
+        return int(levels[tree[1]])
+    if kind == "const":
+        return int(tree[1])
+    if kind == "not":
+        return 1 - evaluate(tree[1], levels)
+    one, other = (evaluate(child, levels) for child in tree[1:])
+    return {"and": one & other, "or": one | other, "xor": one ^ other}[kind]
+
+
 # TABLE INTERPOLATION
 
 def _segment(index, value, name):
@@ -185,7 +270,7 @@ class CellModel:
     signals: list
     supplies: list
     functions: dict
-    needs: dict
+    rules: dict
     paths: list
 
 
@@ -265,8 +350,22 @@ def cell_model(path, library, cell):
                                  f"{key} '{supply}' is not a {kind} pg_pin")
         related[pin_name] = (pin.attributes["related_power_pin"], pin.attributes["related_ground_pin"])
 
+    enables = []
+    for pin in pins:
+        flag = pin.attributes.get("isolation_cell_enable_pin", "false")
+        where = f"{path}:{pin.line}: cell {name} pin {pin.arguments[0]}: isolation_cell_enable_pin"
+        if flag not in ("true", "false"):
+            raise ModelError(f"{where} is '{flag}', not true or false")
+        if flag == "true" and pin.attributes.get("direction") != "input":
+            raise ModelError(f"{where} on an output")
+        if flag == "true":
+            enables.append(pin)
+    if len(enables) > 1:
+        raise ModelError(f"{path}:{enables[1].line}: cell {name}: more than one isolation_cell_enable_pin")
+    enable = enables[0].arguments[0] if enables else None
+
     functions = {}
-    needs = {}
+    rules = {}
     paths = []
     for pin in pins:
         pin_name = pin.arguments[0]
@@ -277,10 +376,11 @@ def cell_model(path, library, cell):
         where = f"cell {name} pin {pin_name} function"
         function = _expression(path, pin, pin.attributes["function"], inputs, where)
         functions[pin_name] = function
-
-        # An output needs its own supplies and those of every input that it reads
-        needed = [related[pin_name]] + [related[source] for source in sorted(expression_names(function))]
-        needs[pin_name] = sorted({power for power, _ in needed}) + sorted({ground for _, ground in needed})
+        try:
+            rules[pin_name] = supply_rule(pin_name, related, expression_names(function),
+                                          lambda levels, function=function: evaluate(function, levels), inputs, enable)
+        except ValueError as error:
+            raise ModelError(f"{path}:{pin.line}: cell {name} pin {pin_name}: {error}") from None
 
         arcs_from = set()
         for timing in pin.children("timing"):
@@ -308,7 +408,7 @@ def cell_model(path, library, cell):
         missing = sorted(expression_names(function) - arcs_from)
         if missing:
             raise ModelError(f"{path}:{pin.line}: cell {name} pin {pin_name}: no timing arc from {', '.join(missing)}")
-    return CellModel(name, signals, supplies, functions, needs, paths)
+    return CellModel(name, signals, supplies, functions, rules, paths)
 
 
 # VERILOG TEXT
@@ -338,16 +438,24 @@ def verilog_text(model, source):
     lines += ["`endif", ");"]
 
     # Functions
-    # Under USE_POWER_PINS an output is X unless every supply that it needs is at its level.
+    # Under USE_POWER_PINS an output follows SupplyRule.value. A clamp that holds only where
+    # every needed supply is on adds nothing, so it is left out.
     if model.functions:
         levels = {supply: 0 if kind == "primary_ground" else 1 for supply, kind in model.supplies}
         lines += ["", "`ifdef USE_POWER_PINS"]
         for pin, function in model.functions.items():
-            checks = [f"{supply} === 1'b{levels[supply]}" for supply in model.needs[pin]]
+            rule = model.rules[pin]
+            checks = [f"{supply} === 1'b{levels[supply]}" for supply in rule.needs]
             value = format_expression(function, VERILOG_OPERATORS)
             if function[0] not in ("var", "const", "not"):
                 value = f"({value})"
-            lines.append(f"    assign {pin} = ({' && '.join(checks)}) ? {value} : 1'bx;")
+            if rule.clamp_matters:
+                clamp = rule.clamp
+                held = [f"{clamp.enable} === 1'b{clamp.level}"] + [f"{supply} === 1'b{levels[supply]}" for supply in clamp.supplies]
+                lines.append(f"    assign {pin} = ({' && '.join(held)}) ? 1'b{clamp.value}")
+                lines.append(f"        : ({' && '.join(checks)}) ? {value} : 1'bx;")
+            else:
+                lines.append(f"    assign {pin} = ({' && '.join(checks)}) ? {value} : 1'bx;")
         lines.append("`else")
         for pin, function in model.functions.items():
             lines.append(f"    assign {pin} = {format_expression(function, VERILOG_OPERATORS)};")

@@ -14,6 +14,7 @@ from usableshift import generate, lef_build
 from usableshift.characterise import cells, corners, decks, measure, simulate, tables
 from usableshift.characterise.__main__ import main
 from usableshift.characterise.measure import CharacteriseError
+from usableshift.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -198,7 +199,7 @@ def test_the_arc_keeps_the_slowest_side_states_tables():
     ("waves_missing.txt", r"waves_missing.txt: no waveform file"),
 ])
 def test_bad_waveform_files_fail(case, says):
-    with pytest.raises(CharacteriseError, match=says):
+    with pytest.raises(SimulationError, match=says):
         decks.waves(CASES / case, ["v(a)", "v(y)"], 2 * NS)
 
 
@@ -213,7 +214,7 @@ def test_a_good_waveform_file_reads():
     ("log_missing.out", r"log_missing.out: no ngspice log"),
 ])
 def test_bad_logs_fail(case, says):
-    with pytest.raises(CharacteriseError, match=says):
+    with pytest.raises(SimulationError, match=says):
         decks.check_log(CASES / case)
 
 

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from usableshift import verilog_models
-from usableshift.benches import ramps, spice
-from usableshift.benches.spice import BenchError
+from usableshift import ngspice
+from usableshift.benches import ramps
+from usableshift.ngspice import SimulationError
 from usableshift.characterise import cells, corners, decks
 from usableshift.verilog_models import SUPPLY_MINIMUM, X, supply_on
 
@@ -166,11 +167,11 @@ def test_supply_off_its_plateau_fails(tmp_path):
     samples, _ = planned(tmp_path, "us_lsdn_x1")
     data = ideal_waves(samples)
     data["v(vddh_first_vddh)"][2] = 0.5 * 3.3
-    with pytest.raises(BenchError, match=r"ramps.dat: v\(vddh_first_vddh\) is 1.65 V at 89 ns, off its plateau of up"):
+    with pytest.raises(SimulationError, match=r"ramps.dat: v\(vddh_first_vddh\) is 1.65 V at 89 ns, off its plateau of up"):
         ramps.read_netlist(samples, data, NOMINAL, tmp_path / "ramps.dat")
     data["v(vddh_first_vddh)"][2] = 3.3
     data["v(vdd_first_vdd)"][5] = 0.02 * 1.2
-    with pytest.raises(BenchError, match=r"v\(vdd_first_vdd\) is 0.024 V at 239 ns, off its plateau of 0 V"):
+    with pytest.raises(SimulationError, match=r"v\(vdd_first_vdd\) is 0.024 V at 239 ns, off its plateau of 0 V"):
         ramps.read_netlist(samples, data, NOMINAL, tmp_path / "ramps.dat")
 
 
@@ -209,13 +210,13 @@ def test_every_order_holds_each_supply_up_and_down_before_and_after_the_other():
     ("template_missing.sp.in", r"template_missing.sp.in: no field netlist"),
 ])
 def test_bad_templates_fail(name, message):
-    with pytest.raises(BenchError, match=message):
-        spice.fill(CASES / name, {"corner": "tt", "header": "h", "netlist": "n"})
+    with pytest.raises(SimulationError, match=message):
+        ngspice.fill(CASES / name, {"corner": "tt", "header": "h", "netlist": "n"})
 
 
 def test_missing_template_fails(tmp_path):
-    with pytest.raises(BenchError, match=r"none.sp.in: cannot read the template"):
-        spice.fill(tmp_path / "none.sp.in", {})
+    with pytest.raises(SimulationError, match=r"none.sp.in: cannot read the template"):
+        ngspice.fill(tmp_path / "none.sp.in", {})
 
 
 # MODELS IN ICARUS
@@ -270,7 +271,7 @@ def test_a_model_without_the_clamp_mismatches(tmp_path):
 # BAD TOOL OUTPUT
 
 def test_good_waves_are_read():
-    data = spice.waves(CASES / "waves_good.dat", ["v(a)", "v(y)"], 2e-9)
+    data = ngspice.waves(CASES / "waves_good.dat", ["v(a)", "v(y)"], 2e-9)
     assert list(data["v(y)"]) == [1.0, 0.9, 0.8]
 
 
@@ -282,17 +283,17 @@ def test_good_waves_are_read():
     ("none.dat", r"none.dat: no waveform file"),
 ])
 def test_bad_waves_fail(name, message):
-    with pytest.raises(BenchError, match=message):
-        spice.waves(CASES / name, ["v(a)", "v(y)"], 2e-9)
+    with pytest.raises(SimulationError, match=message):
+        ngspice.waves(CASES / name, ["v(a)", "v(y)"], 2e-9)
 
 
 def test_ngspice_errors_fail_naming_the_line():
-    with pytest.raises(BenchError, match=r"ngspice_error.out:4: Error: unknown subckt"):
-        spice.check_log(CASES / "ngspice_error.out")
-    with pytest.raises(BenchError, match=r"ngspice_unfinished.out: ngspice did not finish"):
-        spice.check_log(CASES / "ngspice_unfinished.out")
-    with pytest.raises(BenchError, match=r"none.out: no ngspice log"):
-        spice.check_log(CASES / "none.out")
+    with pytest.raises(SimulationError, match=r"ngspice_error.out:4: Error: unknown subckt"):
+        ngspice.check_log(CASES / "ngspice_error.out")
+    with pytest.raises(SimulationError, match=r"ngspice_unfinished.out: ngspice did not finish"):
+        ngspice.check_log(CASES / "ngspice_unfinished.out")
+    with pytest.raises(SimulationError, match=r"none.out: no ngspice log"):
+        ngspice.check_log(CASES / "none.out")
 
 
 def test_good_testbench_log_is_read(tmp_path):
@@ -315,19 +316,19 @@ def test_bad_testbench_logs_fail(tmp_path, old, new, message):
     text = (CASES / "vvp_lsdn.out").read_text()
     assert old in text
     (tmp_path / "vvp.out").write_text(text.replace(old, new))
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(SimulationError, match=message):
         ramps.read_models(samples, tmp_path / "vvp.out")
 
 
 def test_missing_testbench_log_fails(tmp_path):
     samples, _ = planned(tmp_path, "us_lsdn_x1")
-    with pytest.raises(BenchError, match=r"none.out: no testbench log"):
+    with pytest.raises(SimulationError, match=r"none.out: no testbench log"):
         ramps.read_models(samples, tmp_path / "none.out")
 
 
 def test_missing_model_fails(tmp_path):
     samples, _ = planned(tmp_path, "us_lsdn_x1")
-    with pytest.raises(BenchError, match=rf"{re.escape(str(tmp_path / 'none'))}/us_lsdn_x1.v: no model of us_lsdn_x1"):
+    with pytest.raises(SimulationError, match=rf"{re.escape(str(tmp_path / 'none'))}/us_lsdn_x1.v: no model of us_lsdn_x1"):
         ramps.simulate_models(tmp_path, samples, tmp_path / "none")
 
 
@@ -335,7 +336,7 @@ def test_model_that_does_not_compile_fails(tmp_path):
     samples, _ = planned(tmp_path, "us_lsdn_x1")
     (tmp_path / "verilog").mkdir()
     (tmp_path / "verilog" / "us_lsdn_x1.v").write_text("module us_lsdn_x1 (input A, output Y);\nendmodule\n")
-    with pytest.raises(BenchError, match=r"iverilog.log: iverilog exited with code \d+"):
+    with pytest.raises(SimulationError, match=r"iverilog.log: iverilog exited with code \d+"):
         ramps.simulate_models(tmp_path, samples, tmp_path / "verilog")
 
 
@@ -344,20 +345,20 @@ def test_model_that_does_not_compile_fails(tmp_path):
 def test_netlist_with_other_ports_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt us_lsdn_x1 A Y VDD\n.ends\n")
-    with pytest.raises(BenchError, match=r"cells.spice: .subckt us_lsdn_x1 has ports A Y VDD, .*cells.toml gives A Y VDD VSS"):
+    with pytest.raises(SimulationError, match=r"cells.spice: .subckt us_lsdn_x1 has ports A Y VDD, .*cells.toml gives A Y VDD VSS"):
         ramps.plan(LIBRARY, path)
 
 
 def test_undescribed_or_logic_free_cells_fail(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt us_nope A Y VDD VSS\n.ends\n")
-    with pytest.raises(BenchError, match=r"cells.spice: .subckt us_nope is not described in"):
+    with pytest.raises(SimulationError, match=r"cells.spice: .subckt us_nope is not described in"):
         ramps.plan(LIBRARY, path)
     path.write_text(".subckt us_fill_dh VDD VSS\n.ends\n")
-    with pytest.raises(BenchError, match=r"us_fill_dh has no output"):
+    with pytest.raises(SimulationError, match=r"us_fill_dh has no output"):
         ramps.plan(LIBRARY, path)
     path.write_text("* nothing\n")
-    with pytest.raises(BenchError, match=r"cells.spice: no .subckt"):
+    with pytest.raises(SimulationError, match=r"cells.spice: no .subckt"):
         ramps.plan(LIBRARY, path)
 
 

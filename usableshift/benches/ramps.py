@@ -11,11 +11,14 @@ import numpy as np
 
 from usableshift.characterise import cells as descriptions
 from usableshift.characterise import corners, simulate
-from usableshift.characterise.measure import CharacteriseError
 from usableshift.files import write_text
+from usableshift.ngspice import SimulationError, fill, run, waves
 from usableshift.verilog_models import X, supply_on, supply_rule
 
-from .spice import BenchError, fill, run, waves
+
+class BenchError(SimulationError):
+    pass
+
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "benches" / "ramps"
 MINUTES = 10
@@ -444,7 +447,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         samples = bench(arguments.verilog, arguments.description)
-    except (BenchError, CharacteriseError) as error:
+    except SimulationError as error:
         print(f"ramps: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(samples)))

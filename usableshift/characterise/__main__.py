@@ -5,6 +5,8 @@ import tomllib
 from pathlib import Path
 
 from . import cells, corners, run, simulate
+from usableshift.ngspice import SimulationError
+
 from .measure import CharacteriseError
 
 
@@ -59,7 +61,7 @@ def main(argv=None):
         if arguments.workers < 1:
             raise CharacteriseError(f"--workers {arguments.workers}: give at least 1")
         failures = run.characterise(library, chosen, wanted, arguments.netlists, arguments.lef, arguments.out, arguments.workers)
-    except CharacteriseError as error:
+    except SimulationError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     if failures:

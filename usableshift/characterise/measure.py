@@ -1,7 +1,9 @@
 import numpy as np
 
+from usableshift.ngspice import SimulationError
 
-class CharacteriseError(Exception):
+
+class CharacteriseError(SimulationError):
     pass
 
 

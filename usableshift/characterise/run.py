@@ -5,6 +5,8 @@ import traceback
 from pathlib import Path
 
 from . import simulate, tables
+from usableshift.ngspice import SimulationError
+
 from .measure import CharacteriseError
 
 
@@ -33,7 +35,7 @@ def jobs(library, cells, corners, netlists, out):
 def _call(function, arguments):
     try:
         return function(*arguments)
-    except CharacteriseError:
+    except SimulationError:
         raise
     except Exception as error:
         # Anything else is a fault of ours; its traceback goes back as text, since not every error pickles.
@@ -76,7 +78,7 @@ def characterise(library, cells, corners, netlists, lef, out, workers=None, say=
                 continue
             try:
                 tables.write(path, tables.assemble(library, cell, corner, done, Path(lef) / f"{cell.name}.lef"))
-            except CharacteriseError as error:
+            except SimulationError as error:
                 failures.append(f"{cell.name} {corner.name}: {error}")
                 say(f"FAILED {cell.name} {corner.name}: {error}")
                 path.unlink(missing_ok=True)

@@ -18,7 +18,7 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"unknown subckt|unknown model")
 
 
-class BenchError(Exception):
+class SimulationError(Exception):
     pass
 
 
@@ -30,15 +30,15 @@ def fill(path, values):
     try:
         text = path.read_text()
     except OSError as error:
-        raise BenchError(f"{path}: cannot read the template ({error.strerror})") from None
+        raise SimulationError(f"{path}: cannot read the template ({error.strerror})") from None
     for number, line in enumerate(text.split("\n"), 1):
         stray = FIELD.sub("", line)
         if "{{" in stray or "}}" in stray:
-            raise BenchError(f"{path}:{number}: garbled field in {line.strip()[:80]!r}")
+            raise SimulationError(f"{path}:{number}: garbled field in {line.strip()[:80]!r}")
         if unknown := [name for name in FIELD.findall(line) if name not in values]:
-            raise BenchError(f"{path}:{number}: no value for the field {unknown[0]}")
+            raise SimulationError(f"{path}:{number}: no value for the field {unknown[0]}")
     if missing := sorted(set(values) - set(FIELD.findall(text))):
-        raise BenchError(f"{path}: no field {', '.join(missing)}")
+        raise SimulationError(f"{path}: no field {', '.join(missing)}")
     return FIELD.sub(lambda match: str(values[match[1]]), text)
 
 
@@ -52,7 +52,7 @@ def environment(folder):
         try:
             shutil.copyfile(kit, Path(folder) / ".spiceinit")
         except OSError as error:
-            raise BenchError(f"{kit}: cannot copy the kit's ngspice start-up file ({error.strerror})") from None
+            raise SimulationError(f"{kit}: cannot copy the kit's ngspice start-up file ({error.strerror})") from None
         found |= {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
     return found
 
@@ -68,12 +68,12 @@ def run(deck, text):
             done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent, env=environment(deck.parent),
                                   stdout=output, stderr=subprocess.STDOUT, timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran over {MINUTES} minutes") from None
+        raise SimulationError(f"{deck}: ngspice ran over {MINUTES} minutes") from None
     except FileNotFoundError as error:
-        raise BenchError(f"{deck}: cannot start {error.filename}") from None
+        raise SimulationError(f"{deck}: cannot start {error.filename}") from None
     check_log(log)
     if done.returncode != 0:
-        raise BenchError(f"{log}: ngspice exited with code {done.returncode}")
+        raise SimulationError(f"{log}: ngspice exited with code {done.returncode}")
     return log
 
 
@@ -81,12 +81,12 @@ def check_log(log):
     try:
         text = Path(log).read_text(errors="replace")
     except FileNotFoundError:
-        raise BenchError(f"{log}: no ngspice log") from None
+        raise SimulationError(f"{log}: no ngspice log") from None
     for number, line in enumerate(text.split("\n"), 1):
         if ERROR.search(line):
-            raise BenchError(f"{log}:{number}: {line.strip()[:200]}")
+            raise SimulationError(f"{log}:{number}: {line.strip()[:200]}")
     if not re.search(r"(?m)^ngspice-\S+ done$", text):
-        raise BenchError(f"{log}: ngspice did not finish (no 'done' line)")
+        raise SimulationError(f"{log}: ngspice did not finish (no 'done' line)")
     return text
 
 
@@ -96,29 +96,29 @@ def waves(path, names, stop):
     try:
         lines = path.read_text().split("\n")
     except FileNotFoundError:
-        raise BenchError(f"{path}: no waveform file") from None
+        raise SimulationError(f"{path}: no waveform file") from None
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:
-        raise BenchError(f"{path}:1: empty waveform file")
+        raise SimulationError(f"{path}:1: empty waveform file")
     heading = lines[0].split()
     if heading != ["time", *names]:
-        raise BenchError(f"{path}:1: columns {' '.join(heading)[:200]}, expected time {' '.join(names)[:200]}")
+        raise SimulationError(f"{path}:1: columns {' '.join(heading)[:200]}, expected time {' '.join(names)[:200]}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if len(words) != len(heading) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise BenchError(f"{path}:{number}: garbled row {line.strip()[:80]!r}")
+            raise SimulationError(f"{path}:{number}: garbled row {line.strip()[:80]!r}")
         rows.append([float(word) for word in words])
     if len(rows) < 2:
-        raise BenchError(f"{path}:{len(lines)}: fewer than two rows")
+        raise SimulationError(f"{path}:{len(lines)}: fewer than two rows")
     data = np.array(rows).T
     if not np.isfinite(data).all():
         number = int(np.flatnonzero(~np.isfinite(data).all(axis=0))[0]) + 2
-        raise BenchError(f"{path}:{number}: a value is not finite")
+        raise SimulationError(f"{path}:{number}: a value is not finite")
     if (np.diff(data[0]) < 0).any():
         number = int(np.flatnonzero(np.diff(data[0]) < 0)[0]) + 3
-        raise BenchError(f"{path}:{number}: time runs back")
+        raise SimulationError(f"{path}:{number}: time runs back")
     if data[0, -1] < stop * (1 - 1e-9):
-        raise BenchError(f"{path}:{len(lines)}: ends at {data[0, -1] * 1e9:.5g} ns, short of {stop * 1e9:.5g} ns (truncated)")
+        raise SimulationError(f"{path}:{len(lines)}: ends at {data[0, -1] * 1e9:.5g} ns, short of {stop * 1e9:.5g} ns (truncated)")
     return {"time": data[0]} | dict(zip(names, data[1:]))

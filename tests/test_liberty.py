@@ -249,6 +249,73 @@ def test_level_shifter_attributes(libraries):
         assert "level_shifter" not in cell_text(library, cell)
 
 
+def test_isolation_attributes(libraries):
+    for name in (TT_LIBRARY, SS_LIBRARY):
+        library = libraries / f"{name}.lib"
+        cell = cell_text(library, "us_isolo_x1")
+        assert "is_isolation_cell : true;" in cell
+        assert "isolation_cell_data_pin : true;" in group_text(cell, "pin (A)")
+        assert "isolation_cell_enable_pin" not in group_text(cell, "pin (A)")
+        assert "isolation_cell_enable_pin : true;" in group_text(cell, "pin (EN)")
+        assert "isolation_cell_data_pin" not in group_text(cell, "pin (EN)")
+        output = group_text(cell, "pin (Y)")
+        assert 'function : "A & EN";\n      clamp_0_function : "!EN";' in output
+        assert "clamp_1_function" not in output
+        for other in ("us_lsup_x1", "us_lsdn_x1", "us_fill_dh"):
+            assert "isolation" not in cell_text(library, other) and "clamp" not in cell_text(library, other)
+
+
+def _enabled_shifter(data):
+    """us_lsup_x1 turned into an enabled shifter, Y = A & EN with EN on VDDH."""
+    data["cell"] = "us_lsupen_x1"
+    data["pins"] = {"A": data["pins"]["A"], "EN": dict(data["pins"]["A"], related_power_pin="VDDH", signal_level="VDDH"),
+                    "Y": dict(data["pins"]["Y"], function="A & EN")}
+    data["arcs"] = [dict(data["arcs"][0], when="EN"), dict(data["arcs"][0], related_pin="EN", when="A")]
+    data["isolation"] = {"enable": "EN", "enable_level": 0, "clamp": 0, "data": ["A"]}
+
+
+def test_enabled_shifter_is_both_shifter_and_isolation_cell(characterised, tmp_path):
+    path = characterised / "us_lsup_x1" / "tt.json"
+    edit(path, _enabled_shifter)
+    write_library([path], "tt", tmp_path / "x.lib", "x")
+    text = cell_text(tmp_path / "x.lib", "us_lsupen_x1")
+    assert "is_level_shifter : true;" in text and "is_isolation_cell : true;" in text
+    data_pin, enable_pin = group_text(text, "pin (A)"), group_text(text, "pin (EN)")
+    assert "level_shifter_data_pin : true;" in data_pin and "isolation_cell_data_pin : true;" in data_pin
+    assert "isolation_cell_enable_pin : true;" in enable_pin
+    assert "level_shifter_data_pin" not in enable_pin and "isolation_cell_data_pin" not in enable_pin
+    assert 'clamp_0_function : "!EN";' in group_text(text, "pin (Y)")
+    returncode, problems, cells = opensta_read(tmp_path / "x.lib", tmp_path)
+    assert (returncode, problems, cells) == (0, [], ["us_lsupen_x1"])
+    returncode, output = yosys_read(tmp_path / "x.lib")
+    assert returncode == 0 and not re.search(r"warning|error", output, re.IGNORECASE), output
+
+
+@pytest.mark.parametrize("function, enable_level, clamp, attribute", [
+    ("A | !EN", 0, 1, 'clamp_1_function : "!EN";'),
+    ("A & !EN", 1, 0, 'clamp_0_function : "EN";'),
+    ("A | EN", 1, 1, 'clamp_1_function : "EN";'),
+])
+def test_clamp_attribute_follows_level_and_value(characterised, tmp_path, function, enable_level, clamp, attribute):
+    path = characterised / "us_isolo_x1" / "tt.json"
+    edit(path, _set(function, "pins", "Y", "function"))
+    edit(path, _set(enable_level, "isolation", "enable_level"))
+    edit(path, _set(clamp, "isolation", "clamp"))
+    write_library([path], "tt", tmp_path / "x.lib", "x")
+    output = group_text(cell_text(tmp_path / "x.lib", "us_isolo_x1"), "pin (Y)")
+    assert attribute in output
+    assert output.count("clamp_") == 1
+
+
+@pytest.mark.parametrize("entry", ["absent", None])
+def test_cell_without_isolation_entry_has_no_attributes(characterised, tmp_path, entry):
+    path = characterised / "us_isolo_x1" / "tt.json"
+    edit(path, _delete("isolation") if entry == "absent" else _set(entry, "isolation"))
+    write_library([path], "tt", tmp_path / "x.lib", "x")
+    text = cell_text(tmp_path / "x.lib", "us_isolo_x1")
+    assert "isolation" not in text and "clamp" not in text
+
+
 def test_fill_cell_has_area_supplies_and_leakage_only(libraries):
     text = cell_text(libraries / f"{TT_LIBRARY}.lib", "us_fill_dh")
     assert "area : 7.2576;" in text and "cell_leakage_power : 1.25;" in text
@@ -391,6 +458,21 @@ BAD_CELLS = [
     ("us_fill_dh", _set({"type": "primary_ground", "voltage_name": "VDD"}, "pg_pins", "VSS"),
      "pg_pins.VSS: primary_ground pin on voltage VDD"),
     ("us_lsup_x1", _set(float("nan"), "pins", "A", "fall_capacitance"), "pins.A.fall_capacitance: expected a finite number"),
+    ("us_isolo_x1", _delete("isolation", "enable"), "isolation.enable: missing"),
+    ("us_isolo_x1", _set("B", "isolation", "enable"), "isolation.enable: 'B' is not one of A, EN"),
+    ("us_isolo_x1", _set("Y", "isolation", "enable"), "isolation.enable: 'Y' is not one of A, EN"),
+    ("us_isolo_x1", _set(2, "isolation", "enable_level"), "isolation.enable_level: expected 0 or 1, found 2"),
+    ("us_isolo_x1", _set(True, "isolation", "enable_level"), "isolation.enable_level: expected 0 or 1, found true"),
+    ("us_isolo_x1", _set(0.0, "isolation", "clamp"), "isolation.clamp: expected 0 or 1, found 0.0"),
+    ("us_isolo_x1", _delete("isolation", "clamp"), "isolation.clamp: missing"),
+    ("us_isolo_x1", _set(1, "isolation", "clamp"), "isolation.clamp: Y = A & EN is not 1 at A = 0, EN = 0"),
+    ("us_isolo_x1", _set(1, "isolation", "enable_level"), "isolation.clamp: Y = A & EN is not 0 at A = 1, EN = 1"),
+    ("us_isolo_x1", _set([], "isolation", "data"), "isolation.data: none, expected the inputs other than EN: A"),
+    ("us_isolo_x1", _set(["EN"], "isolation", "data"), "isolation.data: EN, expected the inputs other than EN: A"),
+    ("us_isolo_x1", _set(["A", "A"], "isolation", "data"), "isolation.data: A, A, expected"),
+    ("us_isolo_x1", _set("A", "isolation", "data"), "isolation.data: expected a list"),
+    ("us_isolo_x1", _set(["Q"], "isolation", "data"), "isolation.data[0]: 'Q' is not one of A, EN"),
+    ("us_isolo_x1", _set("EN", "isolation"), "isolation: expected an object"),
 ]
 
 

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import math
 import re
@@ -156,6 +157,19 @@ def expression_names(tree):
     return set().union(*(expression_names(child) for child in tree[1:]))
 
 
+def evaluate(tree, levels):
+    """The 0 or 1 of a parsed expression for {name: 0 or 1}."""
+    kind = tree[0]
+    if kind == "var":
+        return levels[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - evaluate(tree[1], levels)
+    first, second = evaluate(tree[1], levels), evaluate(tree[2], levels)
+    return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
 def format_expression(tree, operators):
     """Write a parsed expression with the given {"and", "or", "xor", "not"} operator symbols."""
     kind = tree[0]
@@ -218,6 +232,7 @@ class Cell:
     pins: list
     arcs: list
     leakage: list
+    isolation: dict | None = None
 
 
 class _Record:
@@ -264,6 +279,11 @@ class _Record:
             self.fail(f"expected a non-empty string, found {json.dumps(self.value)}")
         if choices is not None and self.value not in choices:
             self.fail(f"'{self.value}' is not one of {', '.join(choices)}")
+        return self.value
+
+    def level(self):
+        if type(self.value) is not int or self.value not in (0, 1):
+            self.fail(f"expected 0 or 1, found {json.dumps(self.value)}")
         return self.value
 
     def real(self, least=None):
@@ -440,7 +460,32 @@ def load_cell(path):
     if len(leakage) > 1 and any(when is None for when, _ in leakage):
         record.field("leakage").fail("a state without 'when' beside other states")
 
-    return Cell(path, name, corner, area, pg_pins, shifter, index_1, index_2, pins, arcs, leakage)
+    isolation = _isolation(record.optional("isolation"), pins)
+
+    return Cell(path, name, corner, area, pg_pins, shifter, index_1, index_2, pins, arcs, leakage, isolation)
+
+
+def _isolation(record, pins):
+    """The isolation entry, checked against the outputs' functions; None for a cell without one."""
+    if record.value is None:
+        return None
+    inputs = [pin.name for pin in pins if pin.direction == "input"]
+    enable = record.field("enable").text(tuple(inputs))
+    enable_level = record.field("enable_level").level()
+    clamp = record.field("clamp").level()
+    data_record = record.field("data")
+    data = [element.text(tuple(inputs)) for element in data_record.elements()]
+    expected = [name for name in inputs if name != enable]
+    if sorted(data) != sorted(expected) or len(set(data)) != len(data):
+        data_record.fail(f"{', '.join(data) or 'none'}, expected the inputs other than {enable}: {', '.join(expected) or 'none'}")
+    for pin in (pin for pin in pins if pin.direction == "output"):
+        for values in itertools.product((0, 1), repeat=len(data)):
+            levels = dict(zip(data, values)) | {enable: enable_level}
+            if evaluate(pin.function, levels) != clamp:
+                state = ", ".join(f"{name} = {level}" for name, level in levels.items())
+                record.field("clamp").fail(f"{pin.name} = {format_expression(pin.function, LIBERTY_OPERATORS)} "
+                                           f"is not {clamp} at {state}")
+    return {"enable": enable, "enable_level": enable_level, "clamp": clamp, "data": data}
 
 
 # LIBERTY TEXT
@@ -489,6 +534,9 @@ def _supply_voltage(corner, voltage_name):
 def _write_cell(writer, cell, delay_template, power_template, voltage_ranges):
     writer.open(f"cell ({cell.name})")
     writer.attribute("area", number(cell.area))
+    isolation = cell.isolation
+    if isolation:
+        writer.attribute("is_isolation_cell", "true")
 
     # Level shifter
     if cell.level_shifter:
@@ -534,8 +582,14 @@ def _write_cell(writer, cell, delay_template, power_template, voltage_ranges):
         if pin.direction == "input":
             if pin.signal_level != own_level:
                 writer.attribute("input_signal_level", pin.signal_level)
-            if cell.level_shifter:
+            enable = isolation and pin.name == isolation["enable"]
+            # The enable of an enabled shifter is not shifted, so it is no shifter data pin
+            if cell.level_shifter and not enable:
                 writer.attribute("level_shifter_data_pin", "true")
+            if enable:
+                writer.attribute("isolation_cell_enable_pin", "true")
+            elif isolation:
+                writer.attribute("isolation_cell_data_pin", "true")
             mean = (pin.rise_capacitance + pin.fall_capacitance) / 2
             writer.attribute("capacitance", number(mean))
             writer.attribute("rise_capacitance", number(pin.rise_capacitance))
@@ -545,6 +599,11 @@ def _write_cell(writer, cell, delay_template, power_template, voltage_ranges):
             if pin.signal_level != own_level:
                 writer.attribute("output_signal_level", pin.signal_level)
             writer.attribute("function", _quoted(pin.function))
+            if isolation:
+                condition = ("var", isolation["enable"])
+                if isolation["enable_level"] == 0:
+                    condition = ("not", condition)
+                writer.attribute(f"clamp_{isolation['clamp']}_function", _quoted(condition))
             writer.attribute("max_capacitance", number(cell.index_2[-1]))
             for arc in (arc for arc in cell.arcs if arc.pin == pin.name):
                 writer.open("timing ()")

@@ -1,7 +1,7 @@
 Contention: pull-down against load current of the cross-coupled cores at VDDH/2
 
-.include "@HEADER@"
-.include "@CELLS@"
+.include "{{header}}"
+.include "{{cells}}"
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}
@@ -14,14 +14,15 @@ Vvddh vddh 0 {vddh}
 * their own and brought out as ports with the node itself. Each of the three is held at VDDH/2
 * by its own source, so the two device currents are read apart, and the parasitic capacitors
 * stay on the rest of the node, where they carry no current at the operating point.
-@SIDES@
+{{sides}}
 
 .control
 set num_threads=1
 set numdgt=8
 op
-@PRINTS@
+{{prints}}
 echo "contention end"
+quit
 .endc
 
 .end

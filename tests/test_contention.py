@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from usableshift.benches import contention
-from usableshift.benches.contention import BenchError, Result, least, read_netlist, read_results, report, splits
+from usableshift.ngspice import SimulationError as BenchError
+from usableshift.benches.contention import Result, least, read_netlist, read_results, report, splits
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "contention"
@@ -50,13 +51,6 @@ def kit_header(folder, thin, thick, temp, vdd, vddh):
     header.write_text(f".lib {models}/cornerMOSlv.lib {thin}\n.lib {models}/cornerMOShv.lib {thick}\n"
                       f".option seed=1\n.temp {temp}\n.param vdd={vdd}\n.param vddh={vddh}\n")
     return header
-
-
-def kit_environment(folder):
-    """The kit's start-up file, as signoff's environment gives it to a command bench."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    shutil.copyfile(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    return os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
 
 
 # SIDES
@@ -206,8 +200,8 @@ def test_margin_near_the_limit_is_printed_as_it_is(tmp_path, ratio):
 
 
 @pytest.mark.parametrize("values, message", [
-    ({"load_s2": "5.97x-05"}, r":17: garbled 'load_s2 = 5.97x-05'"),
-    ({"load_s2": "nan"}, r":17: load_s2 is not finite"),
+    ({"load_s2": "5.97x-05"}, r":17: load_s2 has no number: 'load_s2 = 5.97x-05'"),
+    ({"load_s2": "nan"}, r":17: load_s2 is nan"),
     ({"pulldown_s1": "-1.47089857e-04"}, r":13: us_lsup_x1 node x: pull-down current -0.0001471 A is not positive"),
     ({"load_s2": "0.0"}, r":17: us_lsup_x1 node xb: load current 0 A is not positive"),
     ({"gate_s2": "0.0"}, r":18: us_lsup_x1 node xb: pull-down gate at 0 V, not at VDD \(1.08 V\)"),
@@ -272,7 +266,7 @@ def test_command_with_a_missing_header_fails(tmp_path, monkeypatch, capsys):
 
 def test_schematic_matches_the_sizing_sweep(tmp_path):
     header = kit_header(tmp_path, "mos_ss", "mos_sf", -40, 1.08, 3.6)
-    results = contention.measure(ROOT / "cells/us_lsup_x1.spice", header, tmp_path, kit_environment(tmp_path))
+    results = contention.measure(ROOT / "cells/us_lsup_x1.spice", header, tmp_path)
     assert [result.node for result in results] == ["x", "xb"]
     for result in results:
         assert result.pulldown * 1e6 == pytest.approx(SWEEP_PULLDOWN_UA, rel=SWEEP_TOLERANCE)
@@ -282,8 +276,6 @@ def test_schematic_matches_the_sizing_sweep(tmp_path):
 
 def test_command_on_the_extracted_cell(tmp_path, monkeypatch, capsys):
     header = kit_header(tmp_path, "mos_sf", "mos_sf", -40, 1.08, 3.6)
-    for name, value in kit_environment(tmp_path).items():
-        monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(EXTRACTED))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -297,7 +289,7 @@ def test_command_on_the_extracted_cell(tmp_path, monkeypatch, capsys):
 def test_one_pull_down_finger_halves_the_margin(tmp_path):
     header = kit_header(tmp_path, "mos_sf", "mos_sf", -40, 1.08, 3.6)
     netlist = edited(tmp_path, lambda text: re.sub(r"(?m)^X10 .*\n", "", text))
-    results = contention.measure(netlist, header, tmp_path, kit_environment(tmp_path))
+    results = contention.measure(netlist, header, tmp_path)
     assert results[0].ratio == pytest.approx(SWEEP_MARGIN / 2, rel=SWEEP_TOLERANCE)
     assert results[1].ratio == pytest.approx(SWEEP_MARGIN, rel=SWEEP_TOLERANCE)
     assert least(results).node == "x"

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from usableshift.benches import isolation
-from usableshift.benches.isolation import BenchError, farthest_from_zero, figures, read_values
+from usableshift.benches.isolation import farthest_from_zero, figures, read_values
+from usableshift.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "isolation"
@@ -53,7 +54,7 @@ def test_farthest_from_zero_keeps_the_sign_in_both_orders(values, expected):
 
 
 def test_farthest_from_zero_needs_a_value():
-    with pytest.raises(BenchError, match="no cases"):
+    with pytest.raises(SimulationError, match="no cases"):
         farthest_from_zero({})
 
 
@@ -93,17 +94,17 @@ def test_a_case_just_inside_the_limit_is_printed_inside_it(tmp_path, capsys):
 # BAD INPUT
 
 def test_failed_measure_fails_naming_file_and_line():
-    with pytest.raises(BenchError, match=rf"{re.escape(str(CASES / 'failed_measure.out'))}:54: Error: measure"):
+    with pytest.raises(SimulationError, match=rf"{re.escape(str(CASES / 'failed_measure.out'))}:54: Error: measure"):
         read_values(CASES / "failed_measure.out", ["isolo_a0_y_v", "isolo_a1_y_v"])
 
 
 def test_ngspice_error_fails_naming_file_and_line():
-    with pytest.raises(BenchError, match=rf"unknown_subckt.out:1: Error: unknown subckt"):
+    with pytest.raises(SimulationError, match=rf"unknown_subckt.out:1: Error: unknown subckt"):
         figures(CASES / "unknown_subckt.out", ["us_isolo_x1"])
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(BenchError, match=rf"{re.escape(str(tmp_path / 'run.log'))}: no ngspice log"):
+    with pytest.raises(SimulationError, match=rf"{re.escape(str(tmp_path / 'run.log'))}: no ngspice log"):
         figures(tmp_path / "run.log", ["us_isolo_x1"])
 
 
@@ -115,19 +116,19 @@ def test_missing_log_fails(tmp_path):
 ])
 def test_garbled_value_fails_naming_file_and_line(tmp_path, value, message):
     log = with_values(ISOLO_LOG, tmp_path, {"isolo_a1_y_v": value})
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(SimulationError, match=message):
         figures(log, ["us_isolo_x1"])
 
 
 def test_missing_case_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text(re.sub(r"(?m)^isolo_a1_y_v .*\n", "", ISOLO_LOG.read_text()))
-    with pytest.raises(BenchError, match=rf"run.log: no value of isolo_a1_y_v$"):
+    with pytest.raises(SimulationError, match=rf"run.log: no value of isolo_a1_y_v$"):
         figures(log, ["us_isolo_x1"])
 
 
 def test_lsupen_cases_missing_from_an_isolo_log_fail():
-    with pytest.raises(BenchError, match=r"no value of lsupen_a0_y_v, lsupen_a1_y_v, lsupen_a0_vdd_off_y_v"):
+    with pytest.raises(SimulationError, match=r"no value of lsupen_a0_y_v, lsupen_a1_y_v, lsupen_a0_vdd_off_y_v"):
         figures(ISOLO_LOG, list(isolation.CASES))
 
 
@@ -135,12 +136,12 @@ def test_second_value_fails(tmp_path):
     log = tmp_path / "run.log"
     text = ISOLO_LOG.read_bytes().decode()
     log.write_bytes((text + "isolo_a0_y_v        =  1.0e-03\n").encode())
-    with pytest.raises(BenchError, match=rf"run.log:{text.count(chr(10)) + 1}: second value of isolo_a0_y_v"):
+    with pytest.raises(SimulationError, match=rf"run.log:{text.count(chr(10)) + 1}: second value of isolo_a0_y_v"):
         figures(log, ["us_isolo_x1"])
 
 
 def test_unknown_cell_fails():
-    with pytest.raises(BenchError, match="no isolation cases for us_lsup_x1"):
+    with pytest.raises(SimulationError, match="no isolation cases for us_lsup_x1"):
         figures(ISOLO_LOG, ["us_lsup_x1"])
 
 

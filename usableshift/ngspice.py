@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -16,6 +17,9 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname|"
                    r"unknown subckt|unknown model")
+
+
+VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 
 
 class SimulationError(Exception):
@@ -122,3 +126,38 @@ def waves(path, names, stop):
     if data[0, -1] < stop * (1 - 1e-9):
         raise SimulationError(f"{path}:{len(lines)}: ends at {data[0, -1] * 1e9:.5g} ns, short of {stop * 1e9:.5g} ns (truncated)")
     return {"time": data[0]} | dict(zip(names, data[1:]))
+
+
+def printed(path, names, error=ERROR):
+    """{name: (line number, value)} of the `name = value` lines that an ngspice log gives for the names asked.
+
+    An error line, a value that is no finite number, a name given twice or a name never given fails.
+    """
+    path = Path(path)
+    try:
+        # ngspice ends its progress lines with a bare carriage return, which text mode would take
+        # as a line break, so only newlines count and the line numbers stay those of an editor
+        lines = path.read_bytes().decode(errors="replace").split("\n")
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: no ngspice log") from None
+    wanted = {name.lower(): name for name in names}
+    found = {}
+    for number, line in enumerate(lines, 1):
+        if error.search(line):
+            raise SimulationError(f"{path}:{number}: {line.strip()[:200]}")
+        match = VALUE.match(line)
+        if not match or match[1].lower() not in wanted:
+            continue
+        name = wanted[match[1].lower()]
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: {name} has no number: '{line.strip()[:200]}'") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}:{number}: {name} is {match[2]}")
+        if name in found:
+            raise SimulationError(f"{path}:{number}: second value of {name}")
+        found[name] = (number, value)
+    if missing := [name for name in names if name not in found]:
+        raise SimulationError(f"{path}: no value of {', '.join(missing)}")
+    return found

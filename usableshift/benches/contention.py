@@ -1,17 +1,15 @@
 import argparse
-import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from usableshift import ngspice
 from usableshift.files import write_text
+from usableshift.ngspice import SimulationError
 
 TEMPLATE = Path(__file__).resolve().parents[2] / "benches" / "contention.sp"
-FIELD = re.compile(r"@([A-Z]+)@")
-MINUTES = 10
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 PULLDOWN_MODEL = "sg13_hv_nmos"
@@ -46,7 +44,7 @@ SIDES = (Side("x", "A", "xb", "{vdd}"), Side("xb", "an", "x", "0"))
 INVERTER_OUTPUT = "an"
 
 
-class BenchError(Exception):
+class BenchError(SimulationError):
     pass
 
 
@@ -258,24 +256,13 @@ def deck_text(header, cells, chosen):
             f"print pulldown_{tag} load_{tag} gate_{tag}",
         ]
     prints[:0] = ["let supply = v(vdd)", "print supply"]
-    return render({"HEADER": header, "CELLS": cells, "SIDES": "\n".join(sides).rstrip(), "PRINTS": "\n".join(prints)})
-
-
-def render(values):
-    try:
-        text = TEMPLATE.read_text()
-    except FileNotFoundError:
-        raise BenchError(f"{TEMPLATE}: no deck template") from None
-    wanted = set(FIELD.findall(text))
-    if wanted != set(values):
-        raise BenchError(f"{TEMPLATE}: fields {', '.join(sorted(wanted))}, expected {', '.join(sorted(values))}")
-    return FIELD.sub(lambda match: str(values[match[1]]), text)
+    return ngspice.fill(TEMPLATE, {"header": header, "cells": cells, "sides": "\n".join(sides).rstrip(), "prints": "\n".join(prints)})
 
 
 # RUN AND RESULTS
 
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|iteration limit")
-PRINTED = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# Beyond ngspice's own error lines, an operating point that needed more iterations than allowed
+ERROR = re.compile(ngspice.ERROR.pattern + r"|(?i:^\s*error\b|no such vector|iteration limit)")
 
 
 @dataclass
@@ -292,54 +279,11 @@ class Result:
         return self.pulldown / self.load
 
 
-def run_ngspice(folder, deck, environment=None):
-    folder = Path(folder)
-    path, log = folder / "contention.sp", folder / "contention.log"
-    write_text(path, deck)
-    environment = dict(os.environ if environment is None else environment) | {"OMP_NUM_THREADS": "1"}
-    try:
-        with open(log, "w") as output:
-            # Without line buffering a message on stderr can land inside a printed number.
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, env=environment,
-                                  stdout=output, stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{path}: ngspice ran over {MINUTES} minutes") from None
-    except FileNotFoundError as error:
-        raise BenchError(f"{path}: cannot start {error.filename}") from None
-    if done.returncode != 0:
-        raise BenchError(f"{log}: ngspice exited with code {done.returncode}")
-    return log
-
-
 def read_results(log, chosen):
     """One Result for each split, from the printed vectors of the log."""
-    log = Path(log)
-    try:
-        # Bare carriage returns of ngspice's progress lines are no line breaks
-        lines = log.read_bytes().decode(errors="replace").split("\n")
-    except FileNotFoundError:
-        raise BenchError(f"{log}: no ngspice log") from None
     names = ["supply"] + [f"{kind}_s{number}" for number in range(1, len(chosen) + 1) for kind in ("pulldown", "load", "gate")]
-    found, ended = {}, False
-    for number, line in enumerate(lines, 1):
-        if ERROR.search(line):
-            raise BenchError(f"{log}:{number}: {line.strip()[:200]}")
-        ended |= line.strip() == "contention end"
-        match = PRINTED.match(line)
-        if not match or match[1].lower() not in names:
-            continue
-        name = match[1].lower()
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchError(f"{log}:{number}: garbled '{line.strip()[:200]}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{log}:{number}: {name} is not finite")
-        if name in found:
-            raise BenchError(f"{log}:{number}: second value of {name}")
-        found[name] = (number, value)
-    if missing := [name for name in names if name not in found]:
-        raise BenchError(f"{log}: no value of {', '.join(missing)}")
+    found = ngspice.printed(log, names, ERROR)
+    ended = any(line.strip() == "contention end" for line in Path(log).read_bytes().decode(errors="replace").split("\n"))
     if not ended:
         raise BenchError(f"{log}: ngspice did not reach the end of the control block")
 
@@ -364,7 +308,7 @@ def least(results):
     return min(results, key=lambda result: result.ratio)
 
 
-def measure(netlist, header, folder, environment=None):
+def measure(netlist, header, folder):
     folder = Path(folder)
     chosen = splits(netlist, read_netlist(netlist))
     if not Path(header).is_file():
@@ -372,7 +316,7 @@ def measure(netlist, header, folder, environment=None):
     cells = folder / "contention_cells.spice"
     write_text(cells, "".join(split.text for split in chosen))
     deck = deck_text(Path(header).resolve(), cells.resolve(), chosen)
-    return read_results(run_ngspice(folder, deck, environment), chosen)
+    return read_results(ngspice.run(folder / "contention.sp", deck), chosen)
 
 
 def report(results):
@@ -397,7 +341,7 @@ def main(argv=None):
         if missing:
             raise BenchError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
         results = measure(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"])
-    except BenchError as error:
+    except SimulationError as error:
         print(f"contention: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(report(results))

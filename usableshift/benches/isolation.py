@@ -1,9 +1,11 @@
 import argparse
-import math
 import os
 import re
 import sys
 from pathlib import Path
+
+from usableshift import ngspice
+from usableshift.ngspice import SimulationError
 
 # Measures of benches/isolation.sp by cell, and the figure that takes the worst of them
 CASES = {
@@ -11,44 +13,17 @@ CASES = {
     "us_lsupen_x1": ("lsupen_y_v", ("lsupen_a0_y_v", "lsupen_a1_y_v", "lsupen_a0_vdd_off_y_v", "lsupen_a1_vdd_off_y_v")),
 }
 
-VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
+# ngspice's own error lines, and a measure that found nothing
+ERROR = re.compile(ngspice.ERROR.pattern + r"|(?i:^\s*error\b)")
 
 
-class BenchError(Exception):
+class BenchError(SimulationError):
     pass
 
 
 def read_values(path, names):
     """{name: value} of the measures named, from an ngspice log."""
-    path = Path(path)
-    try:
-        # ngspice ends its progress lines with a bare carriage return, which text mode would
-        # count as a line break, so only newlines count to keep the line numbers of an editor
-        lines = path.read_bytes().decode(errors="replace").split("\n")
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no ngspice log") from None
-    wanted = {name.lower(): name for name in names}
-    found = {}
-    for number, line in enumerate(lines, 1):
-        if ERROR.search(line):
-            raise BenchError(f"{path}:{number}: {line.strip()[:200]}")
-        match = VALUE.match(line)
-        if not match or match[1].lower() not in wanted:
-            continue
-        name = wanted[match[1].lower()]
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: {name} has no number: '{line.strip()[:200]}'") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: {name} is {match[2]}")
-        if name in found:
-            raise BenchError(f"{path}:{number}: second value of {name}")
-        found[name] = value
-    if missing := [name for name in names if name not in found]:
-        raise BenchError(f"{path}: no value of {', '.join(missing)}")
-    return found
+    return {name: value for name, (_, value) in ngspice.printed(path, names, ERROR).items()}
 
 
 def farthest_from_zero(values):
@@ -85,7 +60,7 @@ def main(argv=None):
                 raise BenchError("SIGNOFF_DIR is not set and no --log was given")
             log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
         found = figures(log, arguments.cells)
-    except BenchError as error:
+    except SimulationError as error:
         print(f"isolation: {error}", file=sys.stderr)
         return 1
     for figure, value, case in found:

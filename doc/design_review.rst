@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before design work started. Three reviewers each hunted one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets) and worked concrete cases with the kit's models and GDS. Every finding changed the plan. A later review of the plan in issue 6 raised three more cases, which are in the second table.
+The plan was reviewed once before design work started. Three reviewers each hunted one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets) and worked concrete cases with the kit's models and GDS. Every finding changed the plan. A later review of the plan in issue 6 raised three more cases, which are in the second table. After the first landing a further review of the changed plan found R11 to R15, which are in the third table.
 
-The step column gives the step of the order of work that builds the test or run covering a finding.
+The step column gives the step of the order of work that builds the test or run covering a finding. The plan gained step 7 (balanced edges for the up-shifters) after the first landing, so the later steps moved by one.
 
 First review
 ------------
@@ -22,13 +22,13 @@ First review
      - high
      - The first us_lsupen_x1 clamped the node ahead of its output inverter, so EN low drove Y to VDDH instead of VSS. This held for both values of A and with VDD off.
      - The output stage is a thick NOR2 on VDDH of that node and ENB. EN low pulls Y to VSS with no path from VDDH, whatever A and VDD do.
-     - Isolation bench rows (EN low, both values of A, VDD up and off, all corners) and logic. The lsupen_no_clamp fault.
+     - The isolation bench (``benches/isolation.sp`` with ``benches/isolation_lsupen.sp``) on the extracted us_lsupen_x1, EN low with A low and high and with VDD up and at 0 V, at all five corners. The row lsupen_clamp of ``signoff run signoff/central.toml`` reads the worst Y, @LSUPEN_CLAMP@. Logic passes for the cell at tt, ss and ff in the same run. The lsupen_no_clamp fault comes in step 6.
      - 4, 6 (fault)
    * - R2
      - high
      - At the starting sizes (NMOS 1.0/0.45 against PMOS 0.3/0.45) the pull-down gives only about half the load's current at mid-rail at ss_skew, so us_lsup_x1 does not switch. A cell sized to just switch at 125 C still fails at 25 C and -40 C.
      - Sizes come from a schematic sweep at ss_skew over -40, 25 and 125 C that asks for at least twice the load's current from the pull-down at mid-rail. Every up-shifter bench runs at ss_skew over the three temperatures.
-     - The sizing sweep in ``studies/lsup_sizing/`` (report of the run of ``python3 studies/lsup_sizing/sweep.py`` on 19 December 2026) gives the drawn core a lowest margin of 2.46, at ss_skew with ``mos_sf`` and -40 C, and a transient of the drawn netlist switches at every point. The contention bench on the extracted cell comes in step 4.
+     - The sizing sweep in ``studies/lsup_sizing/`` (report of the run of ``python3 studies/lsup_sizing/sweep.py`` on 19 December 2026) gives the drawn core a lowest margin of 2.46, at ss_skew with ``mos_sf`` and -40 C, and a transient of the drawn netlist switches at every point. The contention bench (``usableshift/benches/contention.py``) holds both sides of the extracted us_lsup_x1 and us_lsupen_x1 at VDDH/2 at all five corners and at -40, 25 and 125 C. In ``signoff run signoff/central.toml`` its lowest margin is @MARGIN@ at sf_skew and -40 C, and a unit test (``tests/test_contention.py``) runs the same bench on the schematic at the sweep's worst point and matches the sweep's 2.460 within 1%.
      - 2 (sweep), 4 (bench)
    * - R3
      - high
@@ -47,19 +47,19 @@ First review
      - Without a fast Liberty of our cells, OpenSTA cannot link them when it times the divider at the kit's fast corner, where hold on the control bits is judged.
      - The ff corner (1.32 V, 3.60 V, -40 C) is locked from the start and characterised with tt and ss. Liberty files are named as the kit names its own.
      - Logic and arcs at ff. Divider timing at the fast corner.
-     - 3, 11 (divider)
+     - 3, 12 (divider)
    * - R6
      - high
      - The stock flow puts 1.2 V kit buffers on the divider's 3.3 V ports, because OpenSTA does not count a level shifter as a buffer. The output would swing only 1.2 V, a thin gate would see 3.3 V, and signoff does not judge supply domains.
      - ``DONT_BUFFER_PORTS = 1``, dont_touch on the shifters, the isolators and their 3.3 V nets, and kit buffers instantiated on the 1.2 V ports. Our port-domain check shows from the routed netlist that each 3.3 V port meets only a usableshift shifter pin. signoff's port-buffer item gets a row whose reason starts with 'tool:'.
      - Port-domain check with its tests.
-     - 5 (first use, on rowtest_central), 11 (divider)
+     - 5 (first use, on rowtest_central), 12 (divider)
    * - R7
      - medium
      - The supply inductor and the decap resonate inside the scanned band, so pass and fail are not monotonic in frequency and a bisection can land anywhere. The droop at 0 pF is not an L di/dt figure, and the planned bank of us_lsup_x4 came too late in the order.
      - A fixed log-spaced frequency grid, with the lowest failing rate printed beside the LC resonance. A bank of 16 us_lsup_x1 driving 50 fF each. A second method at 20 pF (Q/C droop and ring period). The study runs at tt, because it reports and does not gate.
      - Supply-noise report. Hand check at 20 pF.
-     - 8
+     - 9
    * - R8
      - medium
      - Some kit cells' NWell reaches 0.30 um past their side and down to y = 1.595 um, which left less PWell than NW.b1 to a VDDH NWell at the first margin. ThickGateOx 0.27 um inside two facing sides broke TGO.e. signoff's default neighbours reach only 0.24 um, so abutment would have shown neither.
@@ -71,13 +71,13 @@ First review
      - With all nine cells in one configuration, a fault in a late cell would fail the central cells' run, against the required order. Several steps of the plan were many issues long.
      - Two configurations, ``central`` and ``core``, each with its own routed block. CI runs ``core`` only after ``central`` passes. Each step is about one issue of three hours.
      - The order of ``.ci/run``.
-     - 1 (central), 12 (core)
+     - 1 (central), 13 (core)
    * - R10
      - medium
      - With the 3.3 V side off, a floating input of us_lsdn_x1 drew up to 34 uA per bit from VDD (ff, 125 C), and us_isolo_x1 after it cannot stop that.
      - A bench row bounds the VDD current of us_lsdn_x1 with A swept from 0 to VDD and VDDH off. A miss is listed, and an enable-gated down-shifter is then considered as an added cell.
      - Floating-input row of us_lsdn_x1.
-     - 9
+     - 10
 
 Later review (issue 6)
 ----------------------
@@ -99,10 +99,54 @@ Later review (issue 6)
    * - 2
      - ss_skew takes the ss section for both device types, so it weakens the thick PMOS loads too. Contention is worst with slow NMOS against fast PMOS, which is the kit's ``mos_sf`` section of ``cornerMOShv.lib``.
      - The sizing sweep and the contention bench run ss_skew with ``mos_sf`` for the thick devices at VDD = 1.08 V, VDDH = 3.60 V and -40, 25 and 125 C. The limit of 2 is kept.
-     - ``benches/skew_probe.sp`` (``doc/skew_probe.md``). Sizing sweep (step 2). Contention bench (step 4).
-     - At the starting sizes the lowest pull-down to load current ratio is 0.461 with ``mos_ss`` and 0.405 with ``mos_sf``, both at 25 C. ``mos_sf`` lowers the ratio by 12% at each temperature. The sizing sweep now runs ss_skew with both sections, and for the drawn core ``mos_sf`` is the harder one (2.46 against 2.59). For loads of 1.3 um and longer ``mos_ss`` is the harder one, so both stay in every run. The contention bench of step 4 must keep both.
+     - ``benches/skew_probe.sp`` (``doc/skew_probe.md``). Sizing sweep (step 2). Contention bench at ss_skew and sf_skew (step 4).
+     - At the starting sizes the lowest pull-down to load current ratio is 0.461 with ``mos_ss`` and 0.405 with ``mos_sf``, both at 25 C. ``mos_sf`` lowers the ratio by 12% at each temperature. The sizing sweep now runs ss_skew with both sections, and for the drawn core ``mos_sf`` is the harder one (2.46 against 2.59). For loads of 1.3 um and longer ``mos_ss`` is the harder one, so both stay in every run. The contention bench runs both, since the locked ss_skew corner takes ``mos_ss`` and sf_skew takes ``mos_sf`` for every device, and gives the same figures as the sweep at each point (2.594 and 2.460 at -40 C for us_lsup_x1).
    * - 3
      - The routed test blocks would get 1.2 V kit buffers on their 3.3 V ports, as the divider would (R6).
      - Both rowtest flows set ``DONT_BUFFER_PORTS = 1``, put dont_touch on the shifters and their 3.3 V nets, instantiate kit buffers on the 1.2 V ports only, and run the port-domain check. They carry the same 'tool:' row for signoff's port-buffer item.
-     - Port-domain check on rowtest_central (step 5) and rowtest_core (step 13).
+     - Port-domain check on rowtest_central (step 5) and rowtest_core (step 14).
      - Not built yet. Listed in ``signoff/pending``.
+
+Review after the first landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+     - Step
+   * - R11
+     - high
+     - No toggle row could catch the cross-cut fault, because the clean cell already missed its ratio, and a cut at the opposite load's gate made the cell faster while Y still swung from rail to rail.
+     - The cut separates the pull-down's drain from the rest of node x, so that Y sticks, and the fault entry names logic.
+     - Faults check on lsup_cross_cut.
+     - 6
+   * - R12
+     - high
+     - The supply-ramp row failed by construction. The model gave X whenever VDD was off, while ngspice held Y at a rail with VDDH up and VDD at 0 V.
+     - One written X rule for both sides. A sample is X where a supply that the cell needs is below its minimum, except where the EN clamp defines Y. The models follow the rule, and a model that gives X everywhere counts as mismatching.
+     - The ramps bench (``usableshift/benches/ramps.py``) with the rule in ``usableshift/verilog_models.py``. In ``signoff run signoff/central.toml`` it finds @RAMPS@ mismatches at each of the five corners. ``tests/test_ramps.py`` runs Icarus on a model that gives X everywhere and on one that gives a value where the rule says X, and counts both as mismatching.
+     - 4
+   * - R13
+     - medium
+     - A log-spaced frequency grid quantises every ratio to its step, so a row of 0.9 acts as 1.0. A kit rate of 0 makes every row that has only a minimum pass, and kit schematics carry no parasitics.
+     - A bisection to 2%. A zero or missing kit rate fails the row. Kit cells come from ``signoff extract`` netlists where the command can extract them.
+     - Toggle bench tests.
+     - 6
+   * - R14
+     - high
+     - A log grid from 1 MHz needs about 40 runs per search, which at five corners would take about 70 core-minutes.
+     - A 2% bisection of about 11 runs in one ngspice process per search, with a coarse time step, and kit references searched once per corner.
+     - The stage table of ``.ci/run``.
+     - 6
+   * - R15
+     - medium
+     - The second method cannot see a swapped edge, because a swap moves the duty cycle as far the other way at the same rate.
+     - The comparison also gives the signed duty cycle at one frequency and the polarity of Y.
+     - Second-method toggle run.
+     - 6

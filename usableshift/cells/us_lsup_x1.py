@@ -1,20 +1,12 @@
-from usableshift.draw import (Canvas, Row, boundary, contact_rows, diffusion_contacts, gate_contact,
-                              inverter_straps, nwell_tie, pin, rails, substrate_ties, thin_rows,
-                              thin_wells, via1_stack)
+from usableshift.cells import shifter_core
+from usableshift.draw import Canvas, diffusion_contacts, gate_contact, pin
 
 NAME = "us_lsup_x1"
 WIDTH_SITES = 24
 
-THIN_LEFT = 240
-THIN_NMOS_WIDTH = 550
-THIN_PMOS_WIDTH = 840
-PULLDOWN_FINGER = 1800      # two fingers for each pull-down
-LOAD_WIDTH = 300
-LOAD_LENGTH = 800
 OUTPUT_PMOS_WIDTH = 1440
 OUTPUT_PMOS_SOURCE = 400    # wider than a contact needs, so that MP2 clears the gate
 OUTPUT_NMOS_FINGER = 370    # two fingers
-VDDH_NWELL_BOTTOM = 900     # two shifters mirrored about a VSS rail keep NW.b1
 
 
 def build(template):
@@ -22,172 +14,35 @@ def build(template):
     thick = template.thick
     canvas = Canvas(NAME, WIDTH_SITES * template.site.width, template)
     lower = canvas.half(upper=False)
-    upper = canvas.half(upper=True)
     m1 = "Metal1.drawing"
     poly = "GatPoly.drawing"
-    tgo = "ThickGateOx.drawing"
     activ = "Activ.drawing"
     cont = rules.contact_size
     enclosure = rules.activ_contact_enclosure
     space = rules.metal1_space
     endcap = rules.metal1_endcap
-    grid = template.grid
-    height = canvas.height
-    vdd_y = height // 2
-    rail_half = template.cell.rail_width // 2
-    tie_top = template.ties.activ_half_height
     reach = max(thick.tgo_activ_enclosure, thick.tgo_gate_enclosure)
     pin_width = template.pins.min_width
 
-    def centred(x0, x1):
-        left = (x0 + x1 - cont) // 2
-        return left - left % grid
-
-    boundary(canvas)
-    rails(canvas)
-    substrate_ties(canvas)
-
-    # WIRE TRACKS
-    # Lower row: X on the track under the VDD rail, A one track lower.
-    # The upper row mirrors them as XB and AN.
-    x_wire = (vdd_y - rail_half - space - 120 - cont, vdd_y - rail_half - space - 120)
-    a_wire = (x_wire[0] - space - cont, x_wire[0] - space)
-    xb_wire = (height - x_wire[1], height - x_wire[0])
-    an_wire = (height - a_wire[1], height - a_wire[0])
-
-    # THIN ZONE
-    # The input inverter sits in the upper row. Its gate runs down through a
-    # gap in the NWell tie to the A pin in the lower row.
-    thin_nmos, thin_pmos = thin_rows(template, THIN_NMOS_WIDTH, THIN_PMOS_WIDTH)
-    inverter = Row(THIN_LEFT, 1, template)
-    for y0, y1 in (thin_nmos, thin_pmos):
-        upper.box(activ, inverter.x0, y0, inverter.x1, y1)
-    thin_nwell_right = inverter.x1 + rules.nwell_activ_enclosure
-    thin_wells(canvas, 0, thin_nwell_right, right_overhang=False)
-
-    gate = inverter.gate(0)
-    a_contact = centred(*gate)
-    gate_contact(lower, a_contact, a_wire[0], template)
-    lower.box(poly, gate[0], a_wire[0], gate[1], height - thin_nmos[0] + rules.poly_endcap)
-    nwell_tie(canvas, 0, gate[0] - rules.poly_activ_space)
-
-    an_pmos, an_nmos = inverter_straps(upper, inverter, thin_nmos, thin_pmos)
-    upper.box(m1, an_nmos[0], an_nmos[1], an_nmos[2], an_pmos[3])
-
-    pin(canvas, "A", "Metal1", (a_contact - endcap, a_wire[0] - 110,
-                                a_contact - endcap + pin_width, a_wire[1] + 130))
-
-    # GUARD RING
-    # P+ Activ from rail to rail, merged with both substrate ties. Its Metal1
-    # stops short of the A and AN wires that cross it.
-    guard_left = thin_nwell_right + thick.guard_ring_nwell_space
-    guard = (guard_left, guard_left + thick.guard_ring_width)
-    psd_half = template.ties.psd_half_height
-    canvas.box(activ, guard[0], -tie_top, guard[1], height + tie_top)
-    canvas.box("pSD.drawing", guard[0] - 30, -psd_half, guard[1] + 30, height + psd_half)
-    guard_contact = centred(*guard)
-    for y0, y1 in ((0, a_wire[0] - space), (an_wire[1] + space, height)):
-        for c0, c1 in contact_rows(max(y0, rail_half + space) + endcap,
-                                   min(y1, height - rail_half - space) - endcap, template):
-            canvas.box("Cont.drawing", guard_contact, c0, guard_contact + cont, c1)
-        canvas.box(m1, guard_contact, y0, guard_contact + cont, y1)
-
-    # PULL-DOWNS
-    # MN1 (gate A) in the lower row, MN2 (gate AN) mirrored above it:
-    # VSS | g | drain | g | VSS, gates joined and contacted beyond the drain end.
-    tgo_n_left = guard[1] + thick.tgo_thin_activ_space
-    pulldown = Row(tgo_n_left + thick.tgo_activ_enclosure, 2, template,
-                   gate_length=rules.hv_nmos_length)
-    # ThickGateOx keeps tgo_side_margin from the top and bottom edges as well,
-    # so that a shifter mirrored above or below clears TGO.e
-    pulldown_bottom = max(tie_top + thick.tgo_thin_activ_space, thick.tgo_side_margin) + reach
-    pulldown_y = (pulldown_bottom, pulldown_bottom + PULLDOWN_FINGER)
-    bar = (pulldown_y[1] + rules.poly_activ_space,
-           pulldown_y[1] + rules.poly_activ_space + rules.poly_width)
-    head_gate = pulldown.gate(0)
-    head_contact = centred(*head_gate)
-    for frame in (lower, upper):
-        frame.box(activ, pulldown.x0, pulldown_y[0], pulldown.x1, pulldown_y[1])
-        for index in range(2):
-            g0, g1 = pulldown.gate(index)
-            frame.box(poly, g0, pulldown_y[0] - rules.poly_endcap, g1, bar[1])
-        frame.box(poly, head_gate[0], bar[0], pulldown.gate(1)[1], bar[1])
-        frame.box(poly, head_gate[0], bar[0], head_gate[1], a_wire[1] + rules.poly_contact_enclosure)
-        gate_contact(frame, head_contact, a_wire[0], template)
-        for column in (0, 2):
-            strap = diffusion_contacts(frame, pulldown.contact_x(column), *pulldown_y, template)
-            frame.box(m1, strap[0], 0, strap[2], strap[3])
-        drain = diffusion_contacts(frame, pulldown.contact_x(1), *pulldown_y, template)
-        frame.box(m1, drain[0], drain[1], drain[2], x_wire[1])
-        frame.box(m1, head_contact - endcap, a_wire[0], head_contact + cont + endcap, a_wire[1])
-    canvas.box(tgo, tgo_n_left, pulldown_y[0] - reach, pulldown.x1 + thick.tgo_activ_enclosure,
-               height - pulldown_y[0] + reach)
-
-    lower.box(m1, a_contact - endcap, a_wire[0], head_contact + cont, a_wire[1])
-    upper.box(m1, an_nmos[0], a_wire[0], head_contact + cont, a_wire[1])
-
-    # VDDH NWELL, TIE AND PIN
-    # The tie sits outside the ThickGateOx under the Metal2 bar.
-    nwell_left = pulldown.x1 + rules.nwell_thick_nplus_space
-    tie_margin = template.thin.nwell_side_overhang
-    tie = (nwell_left + tie_margin, nwell_left + tie_margin + template.vddh_pin.width)
-    tie_y = (VDDH_NWELL_BOTTOM + tie_margin, x_wire[0] - space - endcap - enclosure + 10)
-    lower.box(activ, tie[0], tie_y[0], tie[1], tie_y[1])
-    tie_strap = diffusion_contacts(lower, centred(*tie), *tie_y, template)
-    lower.box(m1, tie[0], tie_strap[1], tie[1], tie_strap[3])
-    via1_stack(lower, tie[0], tie_strap[1], tie[1], tie_strap[3], template)
-    pin(canvas, "VDDH", "Metal2", (tie[0], template.vddh_pin.bottom, tie[1], template.vddh_pin.top))
-
-    # LOADS
-    # MP1 in the lower row (VDDH | gate XB | X) and MP2 over the output PMOS
-    # source (VDDH | gate X | XB), both with horizontal gates. Lane 1 takes MP1's
-    # gate up to XB, lane 2 takes MP2's gate down to X.
-    tgo_h_left = tie[1] + thick.tgo_thin_activ_space
-    load1 = (tgo_h_left + reach, tgo_h_left + reach + LOAD_WIDTH)
-    load_contact = centred(*load1)
-    load1_gate = (x_wire[0] - rules.contact_gate_space - LOAD_LENGTH,
-                  x_wire[0] - rules.contact_gate_space)
-    load1_y = (load1_gate[0] - rules.contact_gate_space - cont - enclosure, x_wire[1] + enclosure)
-    lower.box(activ, load1[0], load1_y[0], load1[1], load1_y[1])
-    lower.box("Cont.drawing", load_contact, x_wire[0], load_contact + cont, x_wire[1])
-    vddh_wire = (load1_y[0] + enclosure, load1_y[0] + enclosure + cont)
-    lower.box("Cont.drawing", load_contact, vddh_wire[0], load_contact + cont, vddh_wire[1])
-
-    lane1 = (load1[1] + rules.poly_activ_space, load1[1] + rules.poly_activ_space + rules.poly_width)
-    lane2 = (lane1[1] + rules.poly_space, lane1[1] + rules.poly_space + rules.poly_width)
-    lower.box(poly, load1[0] - rules.poly_endcap, load1_gate[0], lane1[1], load1_gate[1])
-    head1 = gate_contact(lower, lane1[1] - rules.poly_contact_enclosure - cont, xb_wire[0], template)
-    lower.box(poly, lane1[0], load1_gate[0], lane1[1], head1[3])
-    head2 = gate_contact(lower, lane2[0] + rules.poly_contact_enclosure, x_wire[0], template)
+    core = shifter_core.draw(canvas, OUTPUT_PMOS_WIDTH)
+    x_wire = core.x_wire
 
     # OUTPUT PMOS: VDDH | gate X | Y, with MP2 standing on its source
-    output_x0 = head2[2] + rules.poly_activ_space
+    output_x0 = core.load2[0]
     output_gate = (output_x0 + OUTPUT_PMOS_SOURCE, output_x0 + OUTPUT_PMOS_SOURCE + rules.hv_pmos_length)
     output_x1 = output_gate[1] + rules.contact_gate_space + cont + enclosure
-    output_y = (x_wire[0] - rules.poly_contact_activ_space - OUTPUT_PMOS_WIDTH,
-                x_wire[0] - rules.poly_contact_activ_space)
+    output_y = core.source_y
     lower.box(activ, output_x0, output_y[0], output_x1, output_y[1])
-
-    load2 = (output_x0, output_x0 + LOAD_WIDTH)
-    load2_gate = (xb_wire[0] - rules.contact_gate_space - LOAD_LENGTH,
-                  xb_wire[0] - rules.contact_gate_space)
-    load2_top = xb_wire[1] + enclosure
-    lower.box(activ, load2[0], output_y[1], load2[1], load2_top)
-    load2_contact = load2[0] + enclosure
-    lower.box("Cont.drawing", load2_contact, xb_wire[0], load2_contact + cont, xb_wire[1])
-    lower.box(poly, lane2[0], load2_gate[0], output_gate[1], load2_gate[1])
-    lower.box(poly, lane2[0], head2[1], head2[2], load2_gate[1])
-    lower.box(poly, output_gate[0], output_y[0] - rules.poly_endcap, output_gate[1], load2_gate[1])
-
-    source = diffusion_contacts(lower, output_x0 + enclosure, *output_y, template)
-    lower.box(m1, source[0], min(vddh_wire[0], source[1]), source[2], source[3])
+    lower.box(poly, core.lane2[0], core.load2_gate[0], output_gate[1], core.load2_gate[1])
+    lower.box(poly, output_gate[0], output_y[0] - rules.poly_endcap, output_gate[1], core.load2_gate[1])
     drain = diffusion_contacts(lower, output_gate[1] + rules.contact_gate_space, *output_y, template)
 
     nwell_right = output_x1 + thick.thick_pmos_nwell_enclosure
-    lower.box("NWell.drawing", nwell_left, VDDH_NWELL_BOTTOM, nwell_right, height - VDDH_NWELL_BOTTOM)
+    lower.box("NWell.drawing", core.nwell_left, shifter_core.VDDH_NWELL_BOTTOM, nwell_right,
+              canvas.height - shifter_core.VDDH_NWELL_BOTTOM)
     psd_margin = rules.psd_thick_gate_space
-    lower.box("pSD.drawing", load1[0] - psd_margin, output_y[0] - psd_margin,
-              output_x1 + rules.psd_pplus_enclosure, load2_top + psd_margin)
+    lower.box("pSD.drawing", core.load1[0] - psd_margin, output_y[0] - psd_margin,
+              output_x1 + rules.psd_pplus_enclosure, core.load2_top + psd_margin)
 
     # OUTPUT NMOS
     # Two horizontal fingers, VSS | X | Y | X | VSS from the bottom, joined by a
@@ -196,7 +51,7 @@ def build(template):
             nwell_right + rules.nwell_thick_nplus_space + OUTPUT_NMOS_FINGER)
     end = enclosure + cont + rules.contact_gate_space
     rows = []
-    y = pulldown_y[0]
+    y = core.pulldown_y[0]
     for size in (end, rules.hv_nmos_length, 2 * rules.contact_gate_space + cont,
                  rules.hv_nmos_length, end):
         rows.append((y, y + size))
@@ -208,7 +63,7 @@ def build(template):
     lower.box(poly, spine[0], rows[1][0], spine[1], x_wire[0])
     head3 = gate_contact(lower, spine[1] - cont, x_wire[0], template)
 
-    nmos_contact = centred(*nmos)
+    nmos_contact = shifter_core.centred_contact(*nmos, template)
     bottom_row = rows[0][0] + enclosure
     lower.box("Cont.drawing", nmos_contact, bottom_row, nmos_contact + cont, bottom_row + cont)
     lower.box(m1, nmos_contact, 0, nmos_contact + cont, bottom_row + cont + endcap)
@@ -221,14 +76,11 @@ def build(template):
     lower.box(m1, nmos_contact, top_row - endcap, vss_strap + cont, top_row + cont + endcap)
     lower.box(m1, vss_strap, 0, vss_strap + cont, top_row + cont + endcap)
 
-    canvas.box(tgo, tgo_h_left, pulldown_y[0] - thick.tgo_activ_enclosure, nmos[1] + reach,
-               load2_top + thick.tgo_activ_enclosure)
+    canvas.box("ThickGateOx.drawing", core.tgo_left, core.pulldown_y[0] - thick.tgo_activ_enclosure,
+               nmos[1] + reach, core.load2_top + thick.tgo_activ_enclosure)
 
     # WIRES
-    x_start = pulldown.contact_x(1)
-    lower.box(m1, x_start, x_wire[0], head3[2] - rules.poly_contact_enclosure + endcap, x_wire[1])
-    lower.box(m1, x_start, xb_wire[0], load2_contact + cont + endcap, xb_wire[1])
-    lower.box(m1, tie[0], vddh_wire[0], source[2], vddh_wire[1])
+    lower.box(m1, core.x_start, x_wire[0], head3[2] - rules.poly_contact_enclosure + endcap, x_wire[1])
     lower.box(m1, drain[0], y_row, nmos_contact + cont, y_row + cont)
     pin(canvas, "Y", "Metal1", (drain[0], drain[1], drain[0] + pin_width, drain[3]))
     return canvas

@@ -107,6 +107,17 @@ def diffusion_contacts(frame, x0, activ_y0, activ_y1, template):
             rows[-1][1] + rules.metal1_endcap)
 
 
+def diffusion_contact_row(frame, y0, activ_x0, activ_x1, template):
+    """A row of contacts on Activ with its Metal1 strap, for devices with horizontal gates."""
+    rules = template.rules
+    columns = contact_rows(activ_x0 + rules.activ_contact_enclosure,
+                           activ_x1 - rules.activ_contact_enclosure, template)
+    for x0, x1 in columns:
+        frame.box("Cont.drawing", x0, y0, x1, y0 + rules.contact_size)
+    return (columns[0][0] - rules.metal1_endcap, y0, columns[-1][1] + rules.metal1_endcap,
+            y0 + rules.contact_size)
+
+
 def via1_stack(frame, x0, y0, x1, y1, template):
     """A column of Via1 centred in a Metal1 box."""
     rules = template.rules

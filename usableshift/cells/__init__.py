@@ -1,6 +1,6 @@
 import importlib
 
-CELLS = ["us_fill_dh", "us_isolo_x1", "us_lsdn_x1", "us_lsup_x1"]
+CELLS = ["us_fill_dh", "us_isolo_x1", "us_lsdn_x1", "us_lsup_x1", "us_lsupen_x1"]
 
 
 def generator(name):

@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-CELLS ?= us_fill_dh us_isolo_x1 us_lsdn_x1 us_lsup_x1
+CELLS ?= us_fill_dh us_isolo_x1 us_lsdn_x1 us_lsup_x1 us_lsupen_x1
 SET ?= central
 
 PYTHON := .venv/bin/python

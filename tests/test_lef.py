@@ -287,6 +287,8 @@ REPOSITORY_PORTS = {
     "us_isolo_x1": [("A", INPUT), ("EN", INPUT), ("Y", OUTPUT), ("VDD", POWER), ("VSS", GROUND)],
     "us_lsdn_x1": [("A", INPUT), ("Y", OUTPUT), ("VDD", POWER), ("VSS", GROUND)],
     "us_lsup_x1": [("A", INPUT), ("Y", OUTPUT), ("VDD", POWER), ("VDDH", POWER), ("VSS", GROUND)],
+    "us_lsupen_x1": [("A", INPUT), ("EN", INPUT), ("Y", OUTPUT), ("VDD", POWER), ("VDDH", POWER),
+                     ("VSS", GROUND)],
 }
 
 

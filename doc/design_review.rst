@@ -22,13 +22,13 @@ First review
      - high
      - The first us_lsupen_x1 clamped the node ahead of its output inverter, so EN low drove Y to VDDH instead of VSS. This held for both values of A and with VDD off.
      - The output stage is a thick NOR2 on VDDH of that node and ENB. EN low pulls Y to VSS with no path from VDDH, whatever A and VDD do.
-     - The isolation bench (``benches/isolation.sp`` with ``benches/isolation_lsupen.sp``) on the extracted us_lsupen_x1, EN low with A low and high and with VDD up and at 0 V, at all five corners. The row lsupen_clamp of ``signoff run signoff/central.toml`` reads the worst Y, @LSUPEN_CLAMP@. Logic passes for the cell at tt, ss and ff in the same run. The lsupen_no_clamp fault comes in step 6.
+     - The isolation bench (``benches/isolation.sp``) on the extracted us_lsupen_x1, EN low with A low and high and with VDD up and at 0 V, at all five corners. The row lsupen_clamp of ``signoff run signoff/central.toml`` reads the worst Y, 0.23 uV at ss (the limit is 0.1 V). Logic passes for the cell at tt, ss and ff in the same run. The lsupen_no_clamp fault comes in step 6.
      - 4, 6 (fault)
    * - R2
      - high
      - At the starting sizes (NMOS 1.0/0.45 against PMOS 0.3/0.45) the pull-down gives only about half the load's current at mid-rail at ss_skew, so us_lsup_x1 does not switch. A cell sized to just switch at 125 C still fails at 25 C and -40 C.
      - Sizes come from a schematic sweep at ss_skew over -40, 25 and 125 C that asks for at least twice the load's current from the pull-down at mid-rail. Every up-shifter bench runs at ss_skew over the three temperatures.
-     - The sizing sweep in ``studies/lsup_sizing/`` (report of the run of ``python3 studies/lsup_sizing/sweep.py`` on 19 December 2026) gives the drawn core a lowest margin of 2.46, at ss_skew with ``mos_sf`` and -40 C, and a transient of the drawn netlist switches at every point. The contention bench (``usableshift/benches/contention.py``) holds both sides of the extracted us_lsup_x1 and us_lsupen_x1 at VDDH/2 at all five corners and at -40, 25 and 125 C. In ``signoff run signoff/central.toml`` its lowest margin is @MARGIN@ at sf_skew and -40 C, and a unit test (``tests/test_contention.py``) runs the same bench on the schematic at the sweep's worst point and matches the sweep's 2.460 within 1%.
+     - The sizing sweep in ``studies/lsup_sizing/`` (report of the run of ``python3 studies/lsup_sizing/sweep.py`` on 19 December 2026) gives the drawn core a lowest margin of 2.46, at ss_skew with ``mos_sf`` and -40 C, and a transient of the drawn netlist switches at every point. The contention bench (``usableshift/benches/contention.py``) holds both sides of the extracted us_lsup_x1 and us_lsupen_x1 at VDDH/2 at all five corners and at -40, 25 and 125 C. In ``signoff run signoff/central.toml`` its lowest margin is 2.460 at sf_skew and -40 C, equal for both cells and both sides, and a unit test (``tests/test_contention.py``) runs the same bench on the schematic at the sweep's worst point and matches the sweep's 2.460 within 1%.
      - 2 (sweep), 4 (bench)
    * - R3
      - high
@@ -130,7 +130,7 @@ Review after the first landing
      - high
      - The supply-ramp row failed by construction. The model gave X whenever VDD was off, while ngspice held Y at a rail with VDDH up and VDD at 0 V.
      - One written X rule for both sides. A sample is X where a supply that the cell needs is below its minimum, except where the EN clamp defines Y. The models follow the rule, and a model that gives X everywhere counts as mismatching.
-     - The ramps bench (``usableshift/benches/ramps.py``) with the rule in ``usableshift/verilog_models.py``. In ``signoff run signoff/central.toml`` it finds @RAMPS@ mismatches at each of the five corners. ``tests/test_ramps.py`` runs Icarus on a model that gives X everywhere and on one that gives a value where the rule says X, and counts both as mismatching.
+     - The ramps bench (``usableshift/benches/ramps.py``) with the rule in ``usableshift/verilog_models.py``. In ``signoff run signoff/central.toml`` it finds no mismatch at any of the five corners, with us_lsupen_x1 among the four cells. ``tests/test_ramps.py`` runs Icarus on a model that gives X everywhere and on one that gives a value where the rule says X, and counts both as mismatching.
      - 4
    * - R13
      - medium

@@ -174,15 +174,15 @@ def measures(path):
 
 
 def test_decks_measure_the_cases_that_the_post_reads():
-    assert measures(ROOT / "benches/isolation.sp") == list(isolation.CASES["us_isolo_x1"][1])
-    assert measures(ROOT / "benches/isolation_lsupen.sp") == list(isolation.CASES["us_lsupen_x1"][1])
+    assert measures(ROOT / "benches/isolation.sp") == [*isolation.CASES["us_isolo_x1"][1], *isolation.CASES["us_lsupen_x1"][1]]
 
 
 def test_every_case_holds_en_low():
     ports = {"us_isolo_x1": "A EN Y VDD VSS", "us_lsupen_x1": "A EN Y VDD VDDH VSS"}
-    for deck in ("benches/isolation.sp", "benches/isolation_lsupen.sp"):
-        for nodes, cell in re.findall(r"(?im)^x\S+\s+(.*?)\s+(us_\w+)$", (ROOT / deck).read_text()):
-            connected = dict(zip(ports[cell].split(), nodes.split()))
-            assert connected["EN"] == "0" and connected["VSS"] == "0", nodes
-            assert connected["A"] in ("0", "vdd"), nodes
-            assert connected["VDD"] in ("vdd", "vdd_off"), nodes
+    found = re.findall(r"(?im)^x\S+\s+(.*?)\s+(us_\w+)$", (ROOT / "benches/isolation.sp").read_text())
+    assert sorted(cell for _, cell in found) == ["us_isolo_x1"] * 2 + ["us_lsupen_x1"] * 4
+    for nodes, cell in found:
+        connected = dict(zip(ports[cell].split(), nodes.split()))
+        assert connected["EN"] == "0" and connected["VSS"] == "0", nodes
+        assert connected["A"] in ("0", "vdd"), nodes
+        assert connected["VDD"] in ("vdd", "vdd_off"), nodes

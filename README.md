@@ -10,7 +10,7 @@ usableshift is a library of double-height level shifters and isolation cells for
 | us_isolo_x1 | Y = A & EN (EN low clamps Y low) | A, EN (VDD) | Y (VDD) | VDD VSS | drawn |
 | us_lsup_x1 | Y = A | A (VDD) | Y (VDDH) | VDD VDDH VSS | drawn |
 | us_lsdn_x1 | Y = A | A (VDDH) | Y (VDD) | VDD VSS | drawn |
-| us_lsupen_x1 | Y = A & EN | A (VDD), EN (VDDH) | Y (VDDH) | VDD VDDH VSS | planned |
+| us_lsupen_x1 | Y = A & EN (EN low clamps Y low) | A (VDD), EN (VDDH) | Y (VDDH) | VDD VDDH VSS | drawn |
 | us_lsup_x4 | Y = A | A (VDD) | Y (VDDH) | VDD VDDH VSS | planned |
 | us_lsdn_x4 | Y = A | A (VDDH) | Y (VDD) | VDD VSS | planned |
 | us_isohi_x1 | Y = A \| !EN (EN low clamps Y high) | A, EN (VDD) | Y (VDD) | VDD VSS | planned |
@@ -24,6 +24,7 @@ Every item of the plan that is not built yet is a row of `signoff/pending`.
 | us_isolo_x1 | 1.92 x 7.56 | 14.52 |
 | us_lsdn_x1 | 3.84 x 7.56 | 29.03 |
 | us_lsup_x1 | 11.52 x 7.56 | 87.09 |
+| us_lsupen_x1 | 13.92 x 7.56 | 105.24 |
 
 The areas are those that `signoff run signoff/central.toml` reported in build/signoff/central/report.json.
 
@@ -32,6 +33,8 @@ us_isolo_x1 has its NAND2 in the lower row and its output inverter in the upper 
 us_lsdn_x1 takes the 3.3 V input on a thick inverter in the lower row, with its NMOS below the thin NWell band and its PMOS inside it under one ThickGateOx. A thin inverter in the upper row drives Y.
 
 us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, the thick pull-downs, the VDDH NWell and the thick output NMOS. The VDDH NWell keeps 1.80 um of PWell to any thin NWell, including a neighbour's that reaches 0.30 um into the cell, and this sets the width at 24 sites, well above the 17 to 18 sites estimated in the plan. The pull-downs and loads come from the sweep in `studies/lsup_sizing/`. The VDDH pin is a Metal2 bar over the VDDH tie, kept between the lower VSS rail and the VDD rail.
+
+us_lsupen_x1 has the same input stage, guard ring, pull-downs, loads and VDDH pin as us_lsup_x1 (drawn by the same code in `usableshift/cells/shifter_core.py`), so its core has the same contention margin. Its output stage is a thick NOR2 on VDDH of the core node x and ENB, where ENB comes from a small thick inverter on EN in the upper row. EN low turns the series ENB PMOS off and the parallel ENB NMOS on, so Y is held at VSS whatever A and VDD do. The ENB PMOS is 2.64 um wide and the x PMOS 1.44 um, because a wider x PMOS loads node x, which the weak load pulls up, and slows the fall of Y. The cell is 29 sites wide.
 
 ## Using the library
 
@@ -53,7 +56,7 @@ us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, th
 | Liberty | `make liberty`, from our own ngspice runs on the netlists that `signoff extract` writes | `views/lib/usableshift_central_CORNER.lib` |
 | Verilog | `make verilog`, with specify delays from the tt Liberty | `views/verilog/CELL.v` |
 
-The Liberty files are named as the kit names its own (`typ_1p20V_3p30V_25C`, `slow_1p08V_3p00V_125C`, `fast_1p32V_3p60V_m40C`). The corners are read from the locked `signoff/central.limits.toml`. The characteriser (`usableshift/characterise/`) runs one ngspice process for each arc and corner over the kit's 7 by 7 slew and load grid, with one thread a run. The up-shifter's Y is characterised against VDDH and the down-shifter's A is driven from 0 to VDDH. Each pin names its `related_power_pin`, and the shifters carry `is_level_shifter` and `level_shifter_type`. The Verilog models give X on the output under `USE_POWER_PINS` while a supply that the cell needs is off.
+The Liberty files are named as the kit names its own (`typ_1p20V_3p30V_25C`, `slow_1p08V_3p00V_125C`, `fast_1p32V_3p60V_m40C`). The corners are read from the locked `signoff/central.limits.toml`. The characteriser (`usableshift/characterise/`) runs one ngspice process for each arc and corner over the kit's 7 by 7 slew and load grid, with one thread a run. The up-shifter's Y is characterised against VDDH and the down-shifter's A is driven from 0 to VDDH. Each pin names its `related_power_pin`, and the shifters carry `is_level_shifter` and `level_shifter_type`. Under `USE_POWER_PINS` the Verilog models follow one written rule, `supply_rule` in `usableshift/verilog_models.py`. An output is X while a supply that it needs (its own, and the supply of each input that it reads) is below 90% of its value. The exception is an isolation cell whose enable holds the output. us_lsupen_x1 gives 0 while EN is low and VDDH is up, even with VDD off. us_isolo_x1 and us_lsupen_x1 carry `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` and `clamp_0_function` in their Liberty.
 
 Delays at tt from `views/verilog` (the Liberty point at a 0.3294 ns input slew and 10 fF), beside sg13g2_buf_1 from the kit's Liberty at the same point:
 
@@ -63,6 +66,8 @@ Delays at tt from `views/verilog` (the Liberty point at a 0.3294 ns input slew a
 | us_isolo_x1 EN to Y | 173 | 149 |
 | us_lsdn_x1 A to Y | 23 | 489 |
 | us_lsup_x1 A to Y | 346 | 751 |
+| us_lsupen_x1 A to Y | 380 | 741 |
+| us_lsupen_x1 EN to Y | 256 | 311 |
 | sg13g2_buf_1 A to X | 161 | 158 |
 
 us_lsdn_x1's rise is short because its thick input inverter switches near 0.6 V, long before A reaches half of its 3.3 V swing, and at the slowest input slews the table's rise delay is negative. Its fall waits on the thick PMOS, whose gate sees only VDD.
@@ -74,3 +79,28 @@ All geometry comes from `template/double_height.toml`, and the cell generators a
 The project needs the machine's `signoff` command, which judges the built views with the kit's DRC deck, Magic and netgen, ngspice and OpenSTA. Nothing is signed off unless the last line of `signoff run` reads SIGNOFF PASS. Items that are not met yet are listed in `signoff/pending` with their reasons, and CI prints that list. The specification part, `signoff/central.limits.toml`, is a locked copy and is never edited here.
 
 `.ci/run` installs what it needs, runs `make test`, `make library` and one whole `signoff run signoff/central.toml`, prints `signoff/pending` and the wall time of each stage. The fill cell has no logic, so `benches/fill_leakage.sp` bounds its VDD leakage in place of the logic and arcs checks.
+
+## Benches
+
+signoff runs our benches on the extracted netlists at all five locked corners and judges their figures against the specification's rows.
+
+| Bench | Source | Figure | What it does |
+| --- | --- | --- | --- |
+| isolation | `benches/isolation.sp`, `usableshift/benches/isolation.py` | `lsupen_y_v`, `isolo_y_v` | Holds EN low with A low and high after the supplies ramp up, and for us_lsupen_x1 also with VDD at 0 V. The post script prints each cell's Y farthest from 0 V. |
+| contention | `usableshift/benches/contention.py`, `benches/contention.sp` | `margin` | Holds the cross-coupled node of us_lsup_x1 and us_lsupen_x1 at VDDH/2 on both sides, with the load's gate at 0 V and the pull-down's gate at VDD, at -40, 25 and 125 C. It prints the least ratio of pull-down to load current. |
+| ramps | `usableshift/benches/ramps.py`, `benches/ramps/` | `mismatches` | Ramps VDD before VDDH and VDDH before VDD (and both down) with the inputs held at each value, and samples Y at the end of each plateau in ngspice and in Icarus on the power-aware models. It counts the samples where the two disagree. |
+
+An extracted netlist is flat, so a deck cannot put a source on the node inside the cell. The contention bench therefore writes a copy of each cell in which the pull-down's and the load's terminals on the node become ports of their own, each held at VDDH/2 by its own source, so that the two currents are read apart. On the schematic at the sizing sweep's worst point it gives the sweep's 2.460 (`tests/test_contention.py`).
+
+In the ramps bench a sample is X where the supply rule of the models says X. Elsewhere Y below 10% of its own rail reads 0, above 90% reads 1, and a value between is a mismatch. Each plateau is 40 ns after a 10 ns ramp, and Y is sampled 1 ns before the plateau ends.
+
+The figures of the last whole run of `signoff run signoff/central.toml` (build/signoff/central/spec/values.csv) are below.
+
+| Figure | tt | ss | ff | ss_skew | sf_skew | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| lsupen_y_v (V) | 5.0e-8 | 2.3e-7 | 2.6e-8 | 3.3e-8 | 2.9e-8 | -0.1 to 0.1 |
+| isolo_y_v (V) | 5.4e-8 | 6.5e-7 | 5.2e-8 | 1.1e-9 | 7.1e-9 | -0.1 to 0.1 |
+| margin, least of -40, 25, 125 C | 5.35 | 3.56 | 6.73 | 2.59 | 2.46 | at least 2 |
+| mismatches | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The margin is lowest at -40 C at every corner, and the two cells and both sides give the same value, because the cores are equal.

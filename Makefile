@@ -41,7 +41,7 @@ PYTHON := .venv/bin/python
 
 # UNIT TESTS
 test: .venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 # VIEWS
 # The stamp keeps a second make from drawing every cell again when no source changed.

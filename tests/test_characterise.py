@@ -336,21 +336,8 @@ def test_the_command_fails_on_an_unknown_corner(tmp_path, capsys):
 
 # AGAINST A HAND-WRITTEN DECK
 
-def extracted(tmp_path):
-    """us_lsup_x1 as signoff extracts it, in a copy of the project's inputs."""
-    copy = tmp_path / "project"
-    for folder in ("signoff", "cells"):
-        shutil.copytree(ROOT / folder, copy / folder)
-    assert generate.main(["--out", str(copy / "build/gds")]) == 0
-    assert lef_build.main(["--gds", str(copy / "build/gds"), "--out", str(copy / "build/lef"),
-                           "--netlists", str(copy / "cells")]) == 0
-    done = subprocess.run(["signoff", "extract", "signoff/central.toml"], cwd=copy, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return copy / "build/extracted/us_lsup_x1.spice"
-
-
-def test_the_middle_point_agrees_with_a_hand_written_deck(tmp_path):
-    netlist = extracted(tmp_path)
+def test_the_middle_point_agrees_with_a_hand_written_deck(tmp_path, extracted):
+    netlist = extracted / "us_lsup_x1.spice"
     hand = tmp_path / "hand"
     hand.mkdir()
     shutil.copy(CASES / "hand_lsup_tt.sp", hand)

@@ -72,7 +72,7 @@ def test_sides_of_the_extracted_cell():
     assert lines["X1"].startswith("X1 contention_load xb VDDH VDDH sg13_hv_pmos ")
     assert lines["X6"].startswith("X6 xb x VDDH VDDH ")
     assert lines["X7"].startswith("X7 VSS x Y VSS ")
-    assert lines["Cw23"] == "Cw23 x xb 1.2128e-16"
+    assert lines["Cw9"] == "Cw9 x xb 0.12f"
     assert len(lines) == len(read_netlist(EXTRACTED)["us_lsup_x1"].elements)
 
     lines = lines_of(side_xb)
@@ -107,7 +107,7 @@ def test_deck_holds_each_side():
 
 BAD_NETLISTS = [
     (lambda text: text.replace(".ends us_lsup_x1", "X11 x xb VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends us_lsup_x1"),
-     r":38: X11 \(sg13_hv_nmos\) is on node x and is neither its pull-down nor its load"),
+     r":24: X11 \(sg13_hv_nmos\) is on node x and is neither its pull-down nor its load"),
     (lambda text: re.sub(r"(?m)^X(2|10) .*\n", "", text), r":2: us_lsup_x1 has no pull-down on node x"),
     (lambda text: re.sub(r"(?m)^X6 .*\n", "", text), r":2: us_lsup_x1 has no load on node xb"),
     (lambda text: text.replace("X1 x xb VDDH VDDH sg13_hv_pmos", "X1 x xb VDDH VDDH sg13_lv_pmos"),
@@ -116,8 +116,8 @@ BAD_NETLISTS = [
      r":4: X1 \(sg13_hv_pmos\) is on node x"),
     (lambda text: text.replace("X2 x A VSS VSS", "X2 x A x VSS"), r":5: X2 \(sg13_hv_nmos\) is on node x"),
     (lambda text: text.replace("X2 x A VSS VSS", "X2 x xb VSS VSS"), r":5: X2 \(sg13_hv_nmos\) is on node x"),
-    (lambda text: text.replace("Cw0 A VDD 4.0225e-16", "R0 x x_1 12.5"), r":14: R0 is neither a MOS device nor a capacitor"),
-    (lambda text: text.replace("Cw0 A VDD 4.0225e-16", "Cw0 A"), r":14: garbled capacitor"),
+    (lambda text: text.replace("Cw0 A VSS 0.8f", "R0 x x_1 12.5"), r":14: R0 is neither a MOS device nor a capacitor"),
+    (lambda text: text.replace("Cw0 A VSS 0.8f", "Cw0 A"), r":14: garbled capacitor"),
     (lambda text: text.replace("X2 x A VSS VSS", "X2 x A VSS"), r":5: X2 is not a kit MOS device"),
     (lambda text: text.replace("X2 x A VSS VSS sg13_hv_nmos", "X2 x A VSS VSS us_other"), r":5: X2 is not a kit MOS device"),
     (lambda text: text.replace("us_lsup_x1 A", "us_lsup_x2 A"), r":2: no contention set-up for us_lsup_x2"),
@@ -128,7 +128,7 @@ BAD_NETLISTS = [
     (lambda text: text + text.split("\n", 1)[1], r":\d+: second .subckt us_lsup_x1"),
     (lambda text: "* nothing here\n", r": no \.subckt"),
     (lambda text: re.sub(r"\ban\b", "anb", text), r":2: us_lsup_x1 has no net an"),
-    (lambda text: text.replace("Cw0 A VDD", "Cw0 A contention_load"), r":2: us_lsup_x1 already has a net contention_load"),
+    (lambda text: text.replace("Cw0 A VSS", "Cw0 A contention_load"), r":2: us_lsup_x1 already has a net contention_load"),
     (lambda text: "+ w=1u\n" + text, r": line 1: continuation with nothing before it"),
 ]
 
@@ -141,8 +141,8 @@ def test_unexpected_netlist_fails_naming_file_and_line(tmp_path, change, message
 
 
 def test_continuation_lines_are_joined(tmp_path):
-    path = edited(tmp_path, lambda text: text.replace(" w=1.8u l=0.45u pre_layout=0\nX3", "\n+ w=1.8u l=0.45u pre_layout=0\nX3"))
-    assert lines_of(splits(path, read_netlist(path))[0])["X2"].endswith("w=1.8u l=0.45u pre_layout=0")
+    path = edited(tmp_path, lambda text: text.replace(" w=1.8u l=0.45u\nX3", "\n+ w=1.8u l=0.45u\nX3"))
+    assert lines_of(splits(path, read_netlist(path))[0])["X2"].endswith("w=1.8u l=0.45u")
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -1,11 +1,11 @@
 import argparse
 import bisect
-import itertools
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from usableshift.characterise.cells import fixing_levels
 from usableshift.liberty import expression_names, format_expression, parse_expression
 from usableshift.files import write_text
 
@@ -201,12 +201,7 @@ def supply_rule(output, related, reads, function, inputs, enable=None):
     if enable is None:
         return SupplyRule(output, needs)
 
-    data = [pin for pin in inputs if pin != enable]
-    fixing = []
-    for level in (0, 1):
-        values = {function(dict(zip(data, state)) | {enable: level}) for state in itertools.product((0, 1), repeat=len(data))}
-        if len(values) == 1:
-            fixing.append((level, values.pop()))
+    fixing = fixing_levels(function, inputs, enable)
     if len(fixing) != 1:
         raise ValueError(f"no single level of {enable} holds {output} at one value")
     level, value = fixing[0]

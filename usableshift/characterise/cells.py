@@ -226,16 +226,25 @@ class _Reader:
                 self.fail(f"{key}.{name}", f"unknown key (known: {', '.join(allowed)})")
 
 
-def clamp(cell, enable):
-    """(enable level, output level) for the one level of the enable input that fixes every output."""
-    data = [name for name in cell.inputs if name != enable]
+def fixing_levels(function, inputs, enable):
+    """[(enable level, output level)] for each level of the enable that fixes the output whatever the other inputs are.
+
+    function takes {input: 0 or 1} and gives 0 or 1.
+    """
+    data = [name for name in inputs if name != enable]
     found = []
     for level in (0, 1):
-        outputs = {cell.output_level(output, dict(zip(data, values)) | {enable: level})
-                   for output in cell.outputs for values in itertools.product((0, 1), repeat=len(data))}
+        outputs = {function(dict(zip(data, values)) | {enable: level}) for values in itertools.product((0, 1), repeat=len(data))}
         if len(outputs) == 1:
             found.append((level, outputs.pop()))
     return found
+
+
+def clamp(cell, enable):
+    """(enable level, output level) for the one level of the enable input that fixes every output."""
+    def outputs(levels):
+        return tuple(cell.output_level(output, levels) for output in cell.outputs)
+    return [(level, value[0]) for level, value in fixing_levels(outputs, cell.inputs, enable) if len(set(value)) == 1]
 
 
 def _isolation(read, key, cell, fields):

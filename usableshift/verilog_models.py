@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from usableshift.characterise.cells import fixing_levels
-from usableshift.liberty import expression_names, format_expression, parse_expression
+from usableshift.liberty import evaluate, expression_names, format_expression, parse_expression
 from usableshift.files import write_text
 
 # Table point of the specify delays: the kit's middle slew (index_1[3]) and a 10 fF load
@@ -208,19 +208,6 @@ def supply_rule(output, related, reads, function, inputs, enable=None):
     power, ground = related[output]
     supplies = tuple(sorted({related[enable][0], power})) + (ground,)
     return SupplyRule(output, needs, Clamp(enable, level, value, supplies))
-
-
-def evaluate(tree, levels):
-    """The value (0 or 1) of a parsed Liberty expression for {name: 0 or 1}."""
-    kind = tree[0]
-    if kind == "var":
-        return int(levels[tree[1]])
-    if kind == "const":
-        return int(tree[1])
-    if kind == "not":
-        return 1 - evaluate(tree[1], levels)
-    one, other = (evaluate(child, levels) for child in tree[1:])
-    return {"and": one & other, "or": one | other, "xor": one ^ other}[kind]
 
 
 # TABLE INTERPOLATION

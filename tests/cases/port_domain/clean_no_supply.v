@@ -1,0 +1,51 @@
+module pd_clean_no_supply (clk,
+    en_h,
+    iso_en,
+    tx_h,
+    \mon_h[0] ,
+    ctrl_h,
+    q);
+ input clk;
+ input en_h;
+ input iso_en;
+ output tx_h;
+ output \mon_h[0] ;
+ input [1:0] ctrl_h;
+ output [1:0] q;
+
+ wire clk_buf;
+ wire data_l;
+ wire mon_int;
+ wire \ctrl_l[0] ;
+ wire \ctrl_l[1] ;
+ wire iso0_y;
+ wire iso1_y;
+
+ sg13g2_buf_1 in_buf (.A(clk),
+    .X(clk_buf));
+ us_lsup_x1 up0 (.A(clk_buf),
+    .Y(mon_int));
+ us_lsupen_x1 upen0 (.A(data_l),
+    .EN(en_h),
+    .Y(tx_h));
+ us_lsdn_x1 \dn[0]  (.A(ctrl_h[0]),
+    .Y(\ctrl_l[0] ));
+ us_lsdn_x1 \dn[1]  (.A(ctrl_h[1]),
+    .Y(\ctrl_l[1] ));
+ us_isolo_x1 iso0 (.A(\ctrl_l[0] ),
+    .EN(iso_en),
+    .Y(iso0_y));
+ us_isolo_x1 iso1 (.A(\ctrl_l[1] ),
+    .EN(iso_en),
+    .Y(iso1_y));
+ sg13g2_xor2_1 mix (.A(iso0_y),
+    .B(iso1_y),
+    .X(data_l));
+ sg13g2_buf_1 out_buf0 (.A(iso0_y),
+    .X(q[0]));
+ sg13g2_buf_1 out_buf1 (.A(iso1_y),
+    .X(q[1]));
+ us_fill_dh fill0 ();
+ sg13g2_fill_2 FILLER_0_0 ();
+ assign \mon_h[0]  = mon_int;
+endmodule

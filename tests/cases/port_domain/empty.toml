@@ -1,0 +1,2 @@
+# no 3.3 V ports
+high = []

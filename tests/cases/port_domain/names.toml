@@ -1,0 +1,1 @@
+high = ["ctrl_h", "y_h"]

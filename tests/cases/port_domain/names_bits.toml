@@ -1,0 +1,1 @@
+high = ["ctrl_h[1]", "y_h[2]"]

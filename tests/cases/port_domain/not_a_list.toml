@@ -1,0 +1,2 @@
+# 3.3 V ports of pd_clean
+high = "tx_h"

@@ -60,6 +60,13 @@ lef: $(GDS_STAMP)
 check-template: $(GDS_STAMP)
 	$(PYTHON) -m usableshift.check_template --gds build/gds --cells $(CELLS)
 
+# PORT DOMAINS
+ROWTEST_NETLIST ?= build/rowtest_central/results/ihp-sg13g2/rowtest_central/base/6_final.v
+
+.PHONY: check-port-domain
+check-port-domain:
+	$(PYTHON) -m usableshift.port_domain --netlist $(ROWTEST_NETLIST) --domains block/rowtest_central/domains.toml
+
 extract: $(GDS_STAMP)
 	signoff extract signoff/$(SET).toml
 

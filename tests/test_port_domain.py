@@ -63,6 +63,15 @@ def test_clean_block_without_supply_pins_passes_and_says_so(capsys):
     ]
 
 
+def test_clean_block_as_openroad_writes_it_passes(capsys):
+    code, lines, _ = run(capsys, "clean_openroad.v")
+    assert code == 0, lines
+    assert lines == CLEAN_PORTS + [
+        "supply VDDH  meets up0/VDDH (us_lsup_x1 power VDDH), upen0/VDDH (us_lsupen_x1 power VDDH), port VDDH  ok",
+        "port-domain: 5 high ports, all passed",
+    ]
+
+
 def test_escaped_scalar_is_not_the_bus_bit_of_the_same_spelling(capsys):
     code, lines, _ = run(capsys, "names.v", "names.toml")
     assert code == 0, lines
@@ -166,6 +175,13 @@ def test_vddh_found_by_the_supply_pin_when_the_net_has_another_name(capsys):
     assert code == 1
     assert "supply vddh_strap  meets up0/VDDH (us_lsup_x1 power VDDH), tie/L_HI (sg13g2_tiehi output)  FAIL" in lines
     assert problems(lines) == ["net vddh_strap: tie/L_HI (sg13g2_tiehi output) is a kit cell pin on a 3.3 V supply net"]
+
+
+def test_vddh_found_by_its_name_when_no_usableshift_pin_is_on_it(capsys):
+    code, lines, _ = run(capsys, "vddh_named.v", "vddh_strap.toml")
+    assert code == 1
+    assert "supply VDDH  meets stray/A (sg13g2_inv_1 input), port VDDH  FAIL" in lines
+    assert problems(lines) == ["net VDDH: stray/A (sg13g2_inv_1 input) is a kit cell pin on a 3.3 V supply net"]
 
 
 def test_a_shifter_output_on_a_port_left_out_of_the_domains_file_fails(capsys):

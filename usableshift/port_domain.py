@@ -3,6 +3,7 @@ import dataclasses
 import re
 import sys
 import tomllib
+import typing
 from pathlib import Path
 
 from usableshift.characterise import cells as cell_library
@@ -92,8 +93,7 @@ class Netlist:
 
 # NETLIST READING
 
-@dataclasses.dataclass(frozen=True)
-class Token:
+class Token(typing.NamedTuple):
     kind: str       # name, escaped, constant, number or symbol
     text: str
     line: int
@@ -112,36 +112,33 @@ TOKEN = re.compile(r"""
     (?P<space>[ \t\r\f\v]+)
   | (?P<newline>\n)
   | (?P<comment>//[^\n]*)
-  | (?P<block>/\*)
+  | (?P<block>/\*.*?\*/)
+  | (?P<unclosed>/\*)
   | (?P<escaped>\\\S+)
   | (?P<constant>\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+)
   | (?P<number>\d+)
   | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
   | (?P<symbol>[()\[\]{},;.=:#])
-""", re.VERBOSE)
+  | (?P<other>.)
+""", re.VERBOSE | re.DOTALL)
 
 
 def tokens(path, text):
-    found, at, line = [], 0, 1
-    while at < len(text):
-        match = TOKEN.match(text, at)
-        if not match:
-            raise InputError(f"{path}:{line}: cannot read {text[at:].split()[0]!r}")
+    found, line = [], 1
+    for match in TOKEN.finditer(text):
         kind = match.lastgroup
         if kind == "newline":
             line += 1
         elif kind == "block":
-            end = text.find("*/", match.end())
-            if end < 0:
-                raise InputError(f"{path}:{line}: a /* comment is never closed")
-            line += text.count("\n", at, end)
-            at = end + 2
-            continue
+            line += match[0].count("\n")
+        elif kind == "unclosed":
+            raise InputError(f"{path}:{line}: a /* comment is never closed")
+        elif kind == "other":
+            raise InputError(f"{path}:{line}: cannot read {text[match.start():].split()[0]!r}")
         elif kind == "escaped":
             found.append(Token(kind, match[0][1:], line))
         elif kind not in ("space", "comment"):
             found.append(Token(kind, match[0], line))
-        at = match.end()
     return found
 
 
@@ -153,6 +150,7 @@ class _Parser:
         self.last_line = max(1, text.count("\n") + (0 if text.endswith("\n") else 1))
         self.declarations = {}
         self.instances = []
+        self.instance_names = set()
         self.assigns = []
         self.serial = 0
 
@@ -284,11 +282,11 @@ class _Parser:
         if earlier is None:
             self.declarations[declaration.name] = declaration
             return
-        shown = Bit(declaration.name, None)
+        named = Bit(declaration.name, None)
         if earlier.bits != declaration.bits:
-            self.fail(declaration.line, f"{shown} is declared again with other bits (first at line {earlier.line})")
+            self.fail(declaration.line, f"{named} is declared again with other bits (first at line {earlier.line})")
         if earlier.kind in DIRECTIONS and declaration.kind in DIRECTIONS:
-            self.fail(declaration.line, f"{shown} is declared as a port again (first at line {earlier.line})")
+            self.fail(declaration.line, f"{named} is declared as a port again (first at line {earlier.line})")
         if declaration.kind in DIRECTIONS:
             earlier.kind = declaration.kind
 
@@ -338,8 +336,9 @@ class _Parser:
                 if not token.symbol(","):
                     self.fail(token.line, f"found {token} where ',' or ')' was expected{context}")
         self.expect(";", f" after instance {name} (line {master.line})")
-        if name.text in {instance for _, instance, _, _ in self.instances}:
+        if name.text in self.instance_names:
             self.fail(master.line, f"instance {name} is declared twice")
+        self.instance_names.add(name.text)
         self.instances.append((master.text, name.text, master.line, connections))
 
     # EXPRESSIONS

@@ -683,6 +683,7 @@ def check(netlist, entries, library, kit, domains_path):
                     found.append(f"{net}: joins high port {ports[0]} to port {bit}, which is not high")
                 else:
                     found.append(f"{net}: the {kind} reaches port {bit}, which is not high in {domains_path}")
+        # A constant fails, because its level is whatever tie cell the flow picks later.
         for constant in group.constants:
             where = f"{net}: {constant}" if group.nets else str(constant)
             found.append(f"{where} ties {', '.join(map(str, group.pins)) or 'no pin'} on a {kind}, "
@@ -704,6 +705,7 @@ def check(netlist, entries, library, kit, domains_path):
             lines.append(f"{label}{name}  meets {met}  {verdict}")
         problems += found
 
+    # ORFS writes 6_final.v without supply pins, so the supply line says when VDDH was not seen.
     if not any(group.supply() for group in groups.values()):
         lines.append(f"supply {SUPPLY_NET}  absent (no net {SUPPLY_NET} and no usableshift VDDH supply pin in the netlist)")
     return Report(lines, problems, len(high_bits))

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from usableshift import lef_build
-from usableshift.lef import GROUND, INPUT, OUTPUT, POWER, LefError, write_lef
+from usableshift.lef import GROUND, INOUT, INPUT, OUTPUT, POWER, LefError, write_lef
 
 CASES = Path(__file__).parent / "cases"
 CELLS = CASES / "lef_cells"
@@ -46,6 +47,8 @@ def read_lef(path, macro):
             pin = "OBS"
         elif keyword in ("DIRECTION", "USE") and pin not in (None, "OBS"):
             found["pins"][pin][keyword.lower()] = words[1]
+        elif keyword in ("ANTENNAGATEAREA", "ANTENNADIFFAREA", "ANTENNAMODEL"):
+            found["pins"][pin].setdefault("antenna", []).append(" ".join(words))
         elif keyword == "LAYER":
             layer = words[1]
         elif keyword == "RECT":
@@ -100,7 +103,7 @@ def test_good_cell(good_gds, tmp_path):
 
     assert macro["size"] == "2.880 BY 7.560"
     assert macro["site"] == "CoreSite"
-    assert macro["symmetry"] == "X Y"
+    assert macro["symmetry"] == "Y"
     assert macro["class"] == "CORE"
     assert macro["foreign"] == "us_test 0 0"
     assert list(macro["pins"]) == ["A", "EN", "Y", "VDD", "VDDH", "VSS"]
@@ -145,6 +148,77 @@ def test_output_is_byte_equal(tmp_path):
     second = write_lef(second_gds, "us_test", layouts.PORTS, tmp_path / "second.lef")
     again = write_lef(first_gds, "us_test", layouts.PORTS, tmp_path / "again.lef")
     assert first.read_bytes() == second.read_bytes() == again.read_bytes()
+
+
+# ANTENNA AREAS
+
+def antennas(macro):
+    return {name: pin.get("antenna", []) for name, pin in macro["pins"].items()}
+
+
+def test_antenna_areas_of_good_cell(good_gds, tmp_path):
+    out = write_lef(good_gds, "us_test", layouts.PORTS, tmp_path / "us_test.lef")
+    assert antennas(read_lef(out, "us_test")) == {
+        "A": ["ANTENNAMODEL OXIDE1", "ANTENNAGATEAREA 0.1500 LAYER Metal1"],
+        "EN": ["ANTENNAMODEL OXIDE1", "ANTENNAGATEAREA 0.0780 LAYER Metal1"],
+        "Y": ["ANTENNADIFFAREA 0.4500 LAYER Metal1"],
+        "VDD": [],
+        "VDDH": [],
+        "VSS": [],
+    }
+    text = out.read_text()
+    assert "    USE SIGNAL ;\n    ANTENNADIFFAREA 0.4500 LAYER Metal1 ;\n    PORT\n" in text
+    assert "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.1500 LAYER Metal1 ;\n    PORT\n" in text
+
+
+@pytest.mark.parametrize(("gate", "area"), [((5, 10), "0.0001"), ((15, 10), "0.0002"), ((300, 260), "0.0780")])
+def test_smallest_gate_rounds_half_up(tmp_path, gate, area):
+    gds = layouts.build(tmp_path / "us_test.gds", en_gate=gate)
+    out = write_lef(gds, "us_test", layouts.PORTS, tmp_path / "us_test.lef")
+    assert antennas(read_lef(out, "us_test"))["EN"] == ["ANTENNAMODEL OXIDE1", f"ANTENNAGATEAREA {area} LAYER Metal1"]
+
+
+def test_gate_that_rounds_to_zero_fails(tmp_path):
+    build_fails(tmp_path, r"us_test\.gds: cell us_test: input 'EN' reaches 0\.0000 um2 of gate", en_gate=(7, 7))
+
+
+def test_input_without_gate_fails(tmp_path):
+    build_fails(tmp_path, r"us_test\.gds: cell us_test: input 'A' reaches 0\.0000 um2 of gate", gate_contact=False)
+
+
+def test_output_without_diffusion_fails(tmp_path):
+    build_fails(tmp_path, r"us_test\.gds: cell us_test: output 'Y' reaches 0\.0000 um2 of diffusion",
+                drain_contacts=False)
+
+
+def test_signal_ports_joined_below_metal_fail(tmp_path):
+    build_fails(tmp_path, r"cell us_test: ports 'A' and 'EN' are one net", poly_bridge=True)
+
+
+def test_inout_gives_what_it_reaches(good_gds, tmp_path):
+    ports = [(name, INOUT if name in ("EN", "Y") else kind) for name, kind in layouts.PORTS]
+    out = write_lef(good_gds, "us_test", ports, tmp_path / "us_test.lef")
+    found = antennas(read_lef(out, "us_test"))
+    assert found["EN"] == ["ANTENNAMODEL OXIDE1", "ANTENNAGATEAREA 0.0780 LAYER Metal1"]
+    assert found["Y"] == ["ANTENNADIFFAREA 0.4500 LAYER Metal1"]
+
+
+def test_inout_reaching_nothing_fails(tmp_path):
+    gds = layouts.build(tmp_path / "us_test.gds", drain_contacts=False)
+    ports = [(name, INOUT if name == "Y" else kind) for name, kind in layouts.PORTS]
+    with pytest.raises(LefError, match=r"cell us_test: inout 'Y' reaches neither gate nor diffusion"):
+        write_lef(gds, "us_test", ports, tmp_path / "us_test.lef")
+
+
+# CLASS
+
+@pytest.mark.parametrize(("signals", "macro_class"), [((), "CORE SPACER"), (("A",), "CORE"), (("Y",), "CORE")])
+def test_cell_with_supplies_only_is_a_spacer(tmp_path, signals, macro_class):
+    gds = layouts.build(tmp_path / "us_test.gds", signals=signals)
+    ports = [(name, kind) for name, kind in layouts.PORTS if kind in (POWER, GROUND) or name in signals]
+    macro = read_lef(write_lef(gds, "us_test", ports, tmp_path / "us_test.lef"), "us_test")
+    assert (macro["class"], macro["symmetry"]) == (macro_class, "Y")
+    assert list(macro["pins"]) == [name for name, _ in ports]
 
 
 # LABEL AND PIN FAULTS
@@ -248,7 +322,37 @@ def test_kit_cell_matches_kit_lef(tmp_path, cell):
     for name, pin in kit["pins"].items():
         assert ours["pins"][name]["layers"] == pin["layers"], name
         assert (ours["pins"][name]["direction"], ours["pins"][name]["use"]) == (pin["direction"], pin["use"])
+        assert antenna_figures(ours["pins"][name]) == antenna_figures(pin), name
     assert ours["obs"] == kit["obs"]
+
+
+def antenna_figures(pin):
+    figures = {}
+    for line in pin.get("antenna", []):
+        words = line.split()
+        if words[0] != "ANTENNAMODEL":
+            figures[words[0]] = float(words[1])
+    return figures
+
+
+def test_every_kit_cell_gives_the_kit_antenna_areas(tmp_path):
+    gds, kit_lef = kit_library()
+    cells = re.findall(r"^MACRO (\w+)", kit_lef.read_text(), re.MULTILINE)
+    assert len(cells) > 80
+    compared = 0
+    for cell in cells:
+        kit = read_lef(kit_lef, cell)
+        out = tmp_path / f"{cell}.lef"
+        if cell == "sg13g2_antennanp":
+            # A diode's input reaches diffusion only, which our inputs never do
+            with pytest.raises(LefError, match=r"input 'A' reaches 0\.0000 um2 of gate"):
+                write_lef(gds, cell, kit_ports(kit), out)
+            continue
+        ours = read_lef(write_lef(gds, cell, kit_ports(kit), out), cell)
+        for name, pin in kit["pins"].items():
+            assert antenna_figures(ours["pins"][name]) == antenna_figures(pin), (cell, name)
+            compared += bool(antenna_figures(pin))
+    assert compared > 250
 
 
 def test_kit_cell_with_metal2_pin_covers_same_metal(tmp_path):
@@ -267,6 +371,9 @@ def test_kit_cell_with_metal2_pin_covers_same_metal(tmp_path):
             kit_metal += region(pin["layers"].get(layer, set()))
             our_metal += region(ours["pins"][name]["layers"].get(layer, set()))
         assert (kit_metal ^ our_metal).is_empty(), layer
+
+    assert antenna_figures(ours["pins"]["D"]) == antenna_figures(kit["pins"]["D"]) == {"ANTENNAGATEAREA": 0.1378}
+    assert ours["pins"]["D"]["antenna"] == ["ANTENNAMODEL OXIDE1", "ANTENNAGATEAREA 0.1378 LAYER Metal2"]
 
     moved = {(1680, 1620, 2050, 2055)}
     assert kit["pins"]["D"]["layers"]["Metal1"] == moved
@@ -315,6 +422,52 @@ def test_netlist_order_wins_over_cells_file_order(library):
         ("A", INPUT),
         ("VDD", POWER),
     ]
+
+
+# Gate areas by hand from cells/CELL.spice, W x L in um of every gate that the input drives
+HAND_GATE_AREAS = {
+    ("us_isolo_x1", "A"): (0.74 + 1.12) * 0.13,  # XMN1, XMP1
+    ("us_isolo_x1", "EN"): (0.74 + 1.12) * 0.13,  # XMN2, XMP2
+    ("us_lsdn_x1", "A"): (0.72 + 1.3) * 0.45,  # XMN1, XMP1
+    ("us_lsup_x1", "A"): (0.55 + 0.84) * 0.13 + 3.6 * 0.45,  # XMN3, XMP3, XMN1
+    ("us_lsupen_x1", "A"): (0.55 + 0.84) * 0.13 + 3.6 * 0.45,  # XMN3, XMP3, XMN1
+    ("us_lsupen_x1", "EN"): (0.3 + 0.6) * 0.45,  # XMN5, XMP5
+}
+
+
+def magic_drain_areas(netlist, net):
+    """Sum of ad and as over the device terminals on net, from Magic's extracted netlist, in um2."""
+    scale = {"p": 1.0, "f": 1e-3}
+    total = 0.0
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        drain, source = words[1], words[3]
+        values = dict(word.split("=") for word in words[6:] if "=" in word)
+        for terminal, key in ((drain, "ad"), (source, "as")):
+            if terminal == net:
+                total += float(values[key][:-1]) * scale[values[key][-1]]
+    return total
+
+
+def test_repository_cells_antenna_areas_by_hand(extracted):
+    lef = extracted.parent / "lef"
+    for (cell, name), area in HAND_GATE_AREAS.items():
+        pin = read_lef(lef / f"{cell}.lef", cell)["pins"][name]
+        assert antenna_figures(pin) == {"ANTENNAGATEAREA": pytest.approx(area, rel=0.01)}, (cell, name)
+    assert read_lef(lef / "us_lsup_x1.lef", "us_lsup_x1")["pins"]["A"]["antenna"] == [
+        "ANTENNAMODEL OXIDE1", "ANTENNAGATEAREA 1.8007 LAYER Metal1"]
+
+    # Magic shares a common drain out over its devices, so the sum over the terminals is the drain's area
+    for cell in ("us_isolo_x1", "us_lsdn_x1", "us_lsup_x1", "us_lsupen_x1"):
+        pin = read_lef(lef / f"{cell}.lef", cell)["pins"]["Y"]
+        area = magic_drain_areas(extracted / f"{cell}.spice", "Y")
+        assert area > 0.1
+        assert antenna_figures(pin) == {"ANTENNADIFFAREA": pytest.approx(area, rel=0.01)}, cell
+
+    filler = read_lef(lef / "us_fill_dh.lef", "us_fill_dh")
+    assert (filler["class"], filler["symmetry"]) == ("CORE SPACER", "Y")
 
 
 @pytest.mark.parametrize("cell", sorted(REPOSITORY_PORTS))

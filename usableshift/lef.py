@@ -17,6 +17,12 @@ SITES = {"CoreSite": (480, 3780)}
 
 BOUNDARY_LAYER = (189, 4)
 
+# Front-end layers that carry a net to a gate or a diffusion
+ACTIVE_LAYER = (1, 0)
+POLY_LAYER = (5, 0)
+CONTACT_LAYER = (6, 0)
+VIA1_LAYER = (19, 0)
+
 
 @dataclass(frozen=True)
 class MetalLayer:
@@ -195,9 +201,9 @@ def _geometry_lines(polygons, indent):
 # PORT ASSIGNMENT
 
 def _assign(gds_path, layout, cell, to_nm, port_names):
-    """Return {(layer name, port or None): [polygons]} and the set of labelled ports."""
+    """Return {(layer name, port or None): [polygons]} and {port: [(layer name, label position)]}."""
     groups = {}
-    labelled = set()
+    anchors = {}
     for metal in METALS:
         drawing = _region(layout, cell, to_nm, metal.drawing).merged()
         polygons = sorted(drawing.each(), key=lambda polygon: (polygon.bbox().p1.y, polygon.bbox().p1.x, str(polygon)))
@@ -218,7 +224,7 @@ def _assign(gds_path, layout, cell, to_nm, port_names):
                         f"as port '{owners[index]}'"
                     )
                 owners[index] = name
-            labelled.add(name)
+            anchors.setdefault(name, []).append((metal.name, position))
 
         pins = _region(layout, cell, to_nm, metal.pin).merged()
         for pin in pins.each():
@@ -230,7 +236,84 @@ def _assign(gds_path, layout, cell, to_nm, port_names):
 
         for polygon, owner in zip(polygons, owners):
             groups.setdefault((metal.name, owner), []).append(polygon)
-    return groups, labelled
+    return groups, anchors
+
+
+# ANTENNA AREAS
+
+def _square_um(nm2):
+    """Area in um2 to 0.0001 um2, the kit's precision, rounded half up."""
+    units = (nm2 + 50) // 100
+    return f"{units // 10000}.{units % 10000:04d}"
+
+
+def _antenna_areas(gds_path, layout, cell, to_nm, ports, anchors):
+    """Return {signal port: (gate area, diffusion area)} in nm2, traced through the cell's own connections."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def make(layer, name):
+        index = layout.find_layer(db.LayerInfo(*layer))
+        return l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
+
+    active = make(ACTIVE_LAYER, "active")
+    poly = make(POLY_LAYER, "poly")
+    contact = make(CONTACT_LAYER, "contact")
+    via1 = make(VIA1_LAYER, "via1")
+    metals = {metal.name: make(metal.drawing, metal.name) for metal in METALS}
+    diffusion = active - poly
+    l2n.register(diffusion, "diffusion")
+
+    # CONNECTIONS
+    for conductor in (poly, diffusion, *metals.values()):
+        l2n.connect(conductor)
+    for lower in (poly, diffusion, metals["Metal1"]):
+        l2n.connect(contact, lower)
+    l2n.connect(via1, metals["Metal1"])
+    l2n.connect(via1, metals["Metal2"])
+    l2n.extract_netlist()
+
+    gates = _region(layout, cell, to_nm, ACTIVE_LAYER) & _region(layout, cell, to_nm, POLY_LAYER)
+    areas = {}
+    owners = {}
+    for name, kind in ports:
+        if kind in (POWER, GROUND):
+            continue
+        nets = {}
+        for layer_name, position in anchors[name]:
+            net = l2n.probe_net(metals[layer_name], db.DPoint(position.x / 1000, position.y / 1000))
+            nets[net.cluster_id] = net
+        for cluster in nets:
+            if cluster in owners:
+                raise LefError(f"{gds_path}: cell {cell.name}: ports '{owners[cluster]}' and '{name}' are one net "
+                               "through poly, diffusion or vias")
+            owners[cluster] = name
+        gate = diffusion_area = 0
+        for net in nets.values():
+            net_poly = l2n.shapes_of_net(net, poly, True).transformed(to_nm)
+            gate += (net_poly & gates).area()
+            diffusion_area += l2n.shapes_of_net(net, diffusion, True).transformed(to_nm).area()
+        areas[name] = (gate, diffusion_area)
+    return areas
+
+
+def _antenna_lines(where, name, kind, areas, layers):
+    # Inputs give their gate area and outputs their diffusion area, as the kit's abstracts do.
+    zero = _square_um(0)
+    gate, diffusion = (_square_um(area) for area in areas)
+    if kind == INPUT and gate == zero:
+        raise LefError(f"{where}: input '{name}' reaches {gate} um2 of gate (GatPoly over Activ)")
+    if kind == OUTPUT and diffusion == zero:
+        raise LefError(f"{where}: output '{name}' reaches {diffusion} um2 of diffusion (Activ)")
+    if kind == INOUT and gate == diffusion == zero:
+        raise LefError(f"{where}: inout '{name}' reaches neither gate nor diffusion")
+
+    lines = []
+    if kind != INPUT and diffusion != zero:
+        lines += [f"    ANTENNADIFFAREA {diffusion} LAYER {layer} ;" for layer in layers]
+    if kind != OUTPUT and gate != zero:
+        lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines += [f"      ANTENNAGATEAREA {gate} LAYER {layer} ;" for layer in layers]
+    return lines
 
 
 # LEF WRITER
@@ -263,29 +346,38 @@ def write_lef(gds_path, cell_name, ports, out_path, site="CoreSite"):
             f"height {_um(site_height)}"
         )
 
-    groups, labelled = _assign(gds_path, layout, cell, to_nm, set(names))
+    groups, anchors = _assign(gds_path, layout, cell, to_nm, set(names))
     for name in names:
-        if name not in labelled:
+        if name not in anchors:
             raise LefError(f"{gds_path}: cell {cell_name}: port '{name}' has no label on Metal1 or Metal2")
+    antennas = _antenna_areas(gds_path, layout, cell, to_nm, ports, anchors)
 
     # MACRO TEXT
+    # A cell with supplies only is a filler, and the kit's fillers are CORE SPACER
+    spacer = all(kind in (POWER, GROUND) for _, kind in ports)
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {cell_name}",
-        "  CLASS CORE ;",
+        "  CLASS CORE SPACER ;" if spacer else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell_name} 0 0 ;",
         f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;",
-        "  SYMMETRY X Y ;",
+        # No X symmetry: flipped about X on an odd row pair, a double-height cell puts its VSS rails on the
+        # kit's VDD rails, and OpenROAD's placer does that without check_placement noticing.
+        "  SYMMETRY Y ;",
         f"  SITE {site} ;",
     ]
     for name, kind in ports:
         direction = INOUT if kind in (POWER, GROUND) else kind
         use = kind if kind in (POWER, GROUND) else "SIGNAL"
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        layers = [metal.name for metal in METALS if groups.get((metal.name, name))]
+        if name in antennas:
+            lines += _antenna_lines(f"{gds_path}: cell {cell_name}", name, kind, antennas[name], layers)
+        lines.append("    PORT")
         for metal in METALS:
             polygons = groups.get((metal.name, name))
             if polygons:

@@ -7,6 +7,9 @@ BOUNDARY = (189, 4)
 METAL1 = {"drawing": (8, 0), "pin": (8, 2), "label": (8, 25)}
 METAL2 = {"drawing": (10, 0), "pin": (10, 2), "label": (10, 25)}
 VIA1 = (19, 0)
+ACTIVE = (1, 0)
+POLY = (5, 0)
+CONTACT = (6, 0)
 
 PORTS = [
     ("A", "INPUT"),
@@ -24,6 +27,15 @@ VDDH_BAR = db.Box(2160, 300, 2400, 7260)
 VIA_METAL1 = db.Box(2120, 5700, 2440, 6000)
 VIA = db.Box(2190, 5760, 2370, 5940)
 STRAP_METAL2 = db.Box(300, 4400, 1400, 4600)
+
+# Devices: A gates 150 x 400 and 150 x 600 nm, EN gate 300 x 260 nm, Y contacts 450 x 400 and 450 x 600 nm of drain
+ACTIVES = [db.Box(700, 1400, 1700, 1800), db.Box(700, 2000, 1700, 2600), db.Box(800, 4900, 1100, 5500)]
+A_POLY = [db.Box(345, 1200, 605, 1815), db.Box(345, 1200, 1300, 1300), db.Box(1150, 1200, 1300, 2700)]
+A_CONTACT = db.Box(395, 1605, 555, 1765)
+EN_POLY = db.Box(345, 5085, 800, 5345)
+EN_CONTACT = db.Box(395, 5135, 555, 5295)
+Y_CONTACTS = [db.Box(870, 1520, 1030, 1680), db.Box(870, 2220, 1030, 2380)]
+POLY_BRIDGE = db.Box(345, 1200, 605, 5345)
 
 
 def _pin(cell, layout, metal, shape, name, position, label=True, pin=True):
@@ -45,6 +57,11 @@ def build(
     label_off_metal=False,
     stray_label=None,
     shorted_label=False,
+    signals=("A", "EN", "Y"),
+    en_gate=(300, 260),
+    gate_contact=True,
+    drain_contacts=True,
+    poly_bridge=False,
 ):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -61,15 +78,27 @@ def build(
     cell.shapes(layout.layer(*METAL1["drawing"])).insert(db.Box(320, 220, 580, 1275))
 
     # SIGNAL PINS
-    signals = [
+    pins = [
         ("A", METAL1, db.Box(330, 1470, 620, 1900), (1000, 4300) if label_off_metal else (475, 1685)),
         ("EN", METAL1, db.Box(330, 5000, 620, 5430), (475, 5215)),
         ("Y", METAL1, db.Polygon([db.Point(x, y) for x, y in Y_SHAPE]), (960, 2200)),
         ("VDDH", METAL2, VDDH_BAR, (2280, 3000)),
     ]
-    for name, metal, shape, position in signals:
-        present = name != unlabelled_port
+    for name, metal, shape, position in pins:
+        present = name != unlabelled_port and (name in signals or name == "VDDH")
         _pin(cell, layout, metal, shape, name, position, label=present, pin=present)
+
+    # DEVICES
+    for box in ACTIVES:
+        cell.shapes(layout.layer(*ACTIVE)).insert(box)
+    poly = A_POLY + [EN_POLY, db.Box(700, 5085, 800 + en_gate[0], 5085 + en_gate[1])]
+    if poly_bridge:
+        poly.append(POLY_BRIDGE)
+    for box in poly:
+        cell.shapes(layout.layer(*POLY)).insert(box)
+    contacts = [EN_CONTACT] + ([A_CONTACT] if gate_contact else []) + (Y_CONTACTS if drain_contacts else [])
+    for box in contacts:
+        cell.shapes(layout.layer(*CONTACT)).insert(box)
 
     # OBSTRUCTIONS
     cell.shapes(layout.layer(*METAL1["drawing"])).insert(OBSTRUCTION_METAL1)

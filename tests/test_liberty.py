@@ -204,6 +204,99 @@ def test_output_is_deterministic(tmp_path):
         assert one.read_bytes() == other.read_bytes()
 
 
+# KIT TEMPLATES AND MERGED LIBRARIES
+
+FLOW_LIBRARIES = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lib")
+KIT_CORNERS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
+TEMPLATE_GROUPS = ("lu_table_template (TIMING_DELAY_7x7ds1)", "power_lut_template (POWER_7x7ds1)")
+
+
+def flow_liberty(corner):
+    path = FLOW_LIBRARIES / f"sg13g2_stdcell_{KIT_CORNERS[corner]}.lib"
+    assert path.is_file(), f"{path} not found, so the check against the flow's kit Liberty cannot run"
+    return path
+
+
+def template_lines(path, opening):
+    return [line.strip() for line in group_text(Path(path).read_text(), opening).splitlines()]
+
+
+@pytest.mark.parametrize("kit", ["tt", "ss", "ff", "pdk"])
+def test_templates_are_the_kits(libraries, kit):
+    kit_path = kit_liberty() if kit == "pdk" else flow_liberty(kit)
+    for opening in TEMPLATE_GROUPS:
+        assert template_lines(libraries / f"{TT_LIBRARY}.lib", opening) == template_lines(kit_path, opening)
+
+
+def merge(paths, out):
+    """One library with the first file's header and every file's cells, as a flow's Liberty merge writes it."""
+    lines = []
+    for number, path in enumerate(paths):
+        text = Path(path).read_text().splitlines()
+        first = next(index for index, line in enumerate(text) if re.match(r"\s*cell\s*\(", line))
+        last = max(index for index, line in enumerate(text) if line.strip() == "}")
+        lines += (text[:first] if number == 0 else []) + text[first:last]
+    Path(out).write_text("\n".join(lines + ["}", ""]))
+    return out
+
+
+PATH_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+-?\d+\.\d+\s+[v^]\s+(\w+)/\w+ \((\w+)\)$")
+
+
+def timed_paths(libraries, tmp_path):
+    """OpenSTA's paths through merged_top: {(edge, start): [(instance, cell, delay)]} and any warnings."""
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH, so the merged library check cannot run"
+    reads = "".join(f"read_liberty {path}\n" for path in libraries)
+    script = tmp_path / "paths.tcl"
+    script.write_text(reads + f"read_verilog {CASES / 'merged_top.v'}\nlink_design merged_top\n"
+                      "create_clock -name clk -period 10\n"
+                      "set_input_delay 0 -clock clk [all_inputs]\nset_output_delay 0 -clock clk [all_outputs]\n"
+                      "set_input_transition 0.1 [all_inputs]\nset_load 0.01 [all_outputs]\n"
+                      "foreach edge {rise fall} {\n  foreach port {a en} {\n"
+                      "    puts \"PATH $edge $port\"\n"
+                      "    report_checks -${edge}_from [get_ports $port] -to [get_ports y] -digits 4\n  }\n}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    output = result.stdout + result.stderr
+    paths = {}
+    key = None
+    for line in output.splitlines():
+        if line.startswith("PATH "):
+            key = tuple(line.split()[1:])
+            paths[key] = []
+        elif match := PATH_LINE.match(line):
+            paths[key].append((match.group(2), match.group(3), float(match.group(1))))
+    problems = [line for line in output.splitlines() if re.search(r"warning|error", line, re.IGNORECASE)]
+    return paths, problems
+
+
+@pytest.mark.parametrize("corner, name", [("tt", TT_LIBRARY), ("ss", SS_LIBRARY)])
+def test_merged_library_keeps_our_tables(libraries, tmp_path, corner, name):
+    kit, ours = flow_liberty(corner), libraries / f"{name}.lib"
+    merged, problems = timed_paths([merge([kit, ours], tmp_path / "merged.lib")], tmp_path)
+    assert problems == []
+    apart, problems = timed_paths([kit, ours], tmp_path)
+    assert problems == []
+    assert merged == apart
+
+    for edge in ("rise", "fall"):
+        cells = {cell: delay for _, cell, delay in merged[(edge, "a")]}
+        assert list(cells) == ["sg13g2_buf_1", "us_lsup_x1", "us_lsdn_x1", "us_isolo_x1"], edge
+        assert all(delay > 0.01 for delay in cells.values()), (edge, cells)
+        assert [(cell, delay > 0.01) for _, cell, delay in merged[(edge, "en")]] == [("us_isolo_x1", True)], edge
+
+
+def test_merged_check_sees_templates_that_the_kit_lacks(libraries, tmp_path):
+    ours = tmp_path / "old_names.lib"
+    text = (libraries / f"{TT_LIBRARY}.lib").read_text()
+    ours.write_text(text.replace("TIMING_DELAY_7x7ds1", "delay_7x7").replace("POWER_7x7ds1", "energy_7x7"))
+    paths, problems = timed_paths([merge([flow_liberty("tt"), ours], tmp_path / "merged.lib")], tmp_path)
+    assert any("Warning 1253" in problem and "delay_7x7 not found" in problem for problem in problems)
+    assert any("Warning 1311" in problem for problem in problems)
+    assert all(cell != "us_lsup_x1" for _, cell, _ in paths[("rise", "a")])
+
+
 # CELL CONTENTS
 
 def test_leakage_and_capacitance(libraries):
@@ -330,12 +423,12 @@ def test_timing_and_internal_power(libraries):
     for line in ('related_pin : "A";', "timing_sense : positive_unate;", "timing_type : combinational;"):
         assert line in timing
     for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        assert f"{table} (delay_7x7)" in timing
+        assert f"{table} (TIMING_DELAY_7x7ds1)" in timing
     assert "when" not in timing
     assert '"0.2221, 0.3484, 0.4361, 0.5809, 0.8234, 1.227, 1.9"' in group_text(timing, "cell_rise")
     powers = re.findall(r"related_pg_pin : (\w+);", text)
     assert powers == ["VDD", "VDDH"]
-    assert text.count("rise_power (energy_7x7)") == 2 and text.count("fall_power (energy_7x7)") == 2
+    assert text.count("rise_power (POWER_7x7ds1)") == 2 and text.count("fall_power (POWER_7x7ds1)") == 2
 
 
 def test_when_is_written_on_timing_and_power(characterised, tmp_path):
@@ -516,10 +609,33 @@ def test_named_cell_missing_everywhere(characterised, tmp_path):
         write_set(characterised, "central", tmp_path / "lib", cells=["us_lsup_x1", "us_lsupen_x1"])
 
 
-def test_mismatched_grid_fails(characterised, tmp_path):
+@pytest.mark.parametrize("key, values, shown", [
+    ("index_2", [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.4], "0.18, 0.4"),
+    ("index_2", [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3000001], "0.18, 0.3000001\\)"),
+    ("index_1", [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5073], "1.263, 2.5073"),
+    ("index_1", [0.0185, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], "\\(0.0185, 0.0966"),
+])
+def test_grid_off_the_kit_index_fails(characterised, tmp_path, key, values, shown):
     path = characterised / "us_lsdn_x1" / "tt.json"
-    edit(path, _set([0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.4], "index_2"))
-    with pytest.raises(LibertyError, match=r"index_2: grid differs from the one in .*us_isolo_x1"):
+    edit(path, _set(values, key))
+    with pytest.raises(LibertyError, match=rf"{re.escape(str(path))}: {key}: .*{shown}.* is not the {key} of the "
+                                           r"kit's TIMING_DELAY_7x7ds1 and POWER_7x7ds1"):
+        write_set(characterised, "central", tmp_path / "lib")
+    assert leftovers(tmp_path / "lib") == []
+
+
+def test_grid_of_another_size_fails(characterised, tmp_path):
+    def six_loads(data):
+        data["index_2"] = data["index_2"][:6]
+        for arc in data["arcs"]:
+            for table in liberty.DELAY_TABLES:
+                arc[table] = [row[:6] for row in arc[table]]
+            for edge in ("rise_energy", "fall_energy"):
+                for supply in arc[edge]:
+                    arc[edge][supply] = [row[:6] for row in arc[edge][supply]]
+    path = characterised / "us_lsup_x1" / "ss.json"
+    edit(path, six_loads)
+    with pytest.raises(LibertyError, match=rf"{re.escape(str(path))}: index_2: \(0.001, .*, 0.18\) is not"):
         write_set(characterised, "central", tmp_path / "lib")
 
 

@@ -44,6 +44,17 @@ THRESHOLDS = (
 )
 NOMINAL_PROCESS = 1
 
+# Table templates of the kit's Liberty, with its variables and indices. A flow that merges Liberty files keeps
+# the first file's header only, so our tables name the kit's templates and our grid must be the kit's.
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+KIT_INDEX_1 = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_INDEX_2 = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+TEMPLATES = (
+    ("lu_table_template", DELAY_TEMPLATE, "input_net_transition", "total_output_net_capacitance"),
+    ("power_lut_template", POWER_TEMPLATE, "input_transition_time", "total_output_net_capacitance"),
+)
+
 
 class LibertyError(Exception):
     pass
@@ -632,11 +643,7 @@ def _write_cell(writer, cell, delay_template, power_template, voltage_ranges):
     writer.close()
 
 
-def _library_text(cells, reference, library_name, voltage_ranges):
-    corner = reference.corner
-    rows, columns = len(reference.index_1), len(reference.index_2)
-    delay_template = f"delay_{rows}x{columns}"
-    power_template = f"energy_{rows}x{columns}"
+def _library_text(cells, corner, library_name, voltage_ranges):
     operating_conditions = corner["liberty_name"]
 
     writer = _Writer()
@@ -661,19 +668,16 @@ def _library_text(cells, reference, library_name, voltage_ranges):
     writer.close()
     writer.attribute("default_operating_conditions", operating_conditions)
 
-    for group, name, variable_1, variable_2 in (
-        ("lu_table_template", delay_template, "input_net_transition", "total_output_net_capacitance"),
-        ("power_lut_template", power_template, "input_transition_time", "total_output_net_capacitance"),
-    ):
+    for group, name, variable_1, variable_2 in TEMPLATES:
         writer.open(f"{group} ({name})")
         writer.attribute("variable_1", variable_1)
         writer.attribute("variable_2", variable_2)
-        writer.line(f'index_1 ("{numbers(reference.index_1)}");')
-        writer.line(f'index_2 ("{numbers(reference.index_2)}");')
+        writer.line(f'index_1 ("{numbers(KIT_INDEX_1)}");')
+        writer.line(f'index_2 ("{numbers(KIT_INDEX_2)}");')
         writer.close()
 
     for cell in cells:
-        _write_cell(writer, cell, delay_template, power_template, voltage_ranges)
+        _write_cell(writer, cell, DELAY_TEMPLATE, POWER_TEMPLATE, voltage_ranges)
     writer.close()
     return "\n".join(writer.lines) + "\n"
 
@@ -693,12 +697,14 @@ def _check_corner(cells, corner_name):
                                    f"{first.corner[key]} in {first.path}")
 
     # A cell without arcs, such as the filler, has no table on the grid
-    timed = [cell for cell in cells if cell.arcs]
-    for cell in timed[1:]:
-        for key in ("index_1", "index_2"):
-            if getattr(cell, key) != getattr(timed[0], key):
-                raise LibertyError(f"{cell.path}: {key}: grid differs from the one in {timed[0].path}")
-    return timed[0] if timed else first
+    for cell in (cell for cell in cells if cell.arcs):
+        for key, kit in (("index_1", KIT_INDEX_1), ("index_2", KIT_INDEX_2)):
+            values = getattr(cell, key)
+            if values != list(kit):
+                # Shortest exact form, as a value off by 1e-7 looks equal in six digits
+                shown, wanted = (", ".join(repr(value) for value in row) for row in (values, kit))
+                raise LibertyError(f"{cell.path}: {key}: ({shown}) is not the {key} of the kit's "
+                                   f"{DELAY_TEMPLATE} and {POWER_TEMPLATE} ({wanted})")
 
 
 def _write_atomic(out_path, text):
@@ -721,10 +727,11 @@ def _library(cells, corner_name, library_name, voltage_ranges):
     if not cells:
         raise LibertyError(f"no characterisation given for corner {corner_name}")
     cells = sorted(cells, key=lambda cell: cell.name)
-    reference = _check_corner(cells, corner_name)
+    _check_corner(cells, corner_name)
+    corner = cells[0].corner
     if voltage_ranges is None:
-        voltage_ranges = voltage_ranges_of([reference.corner])
-    return _library_text(cells, reference, library_name, voltage_ranges)
+        voltage_ranges = voltage_ranges_of([corner])
+    return _library_text(cells, corner, library_name, voltage_ranges)
 
 
 def write_library(json_paths, corner_name, out_path, library_name, voltage_ranges=None):

@@ -3,11 +3,11 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO us_fill_dh
-  CLASS CORE ;
+  CLASS CORE SPACER ;
   ORIGIN 0 0 ;
   FOREIGN us_fill_dh 0 0 ;
   SIZE 0.960 BY 7.560 ;
-  SYMMETRY X Y ;
+  SYMMETRY Y ;
   SITE CoreSite ;
   PIN VDD
     DIRECTION INOUT ;

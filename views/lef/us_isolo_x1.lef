@@ -7,11 +7,13 @@ MACRO us_isolo_x1
   ORIGIN 0 0 ;
   FOREIGN us_isolo_x1 0 0 ;
   SIZE 1.920 BY 7.560 ;
-  SYMMETRY X Y ;
+  SYMMETRY Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.230 1.330 0.520 1.730 ;
@@ -20,6 +22,8 @@ MACRO us_isolo_x1
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.040 1.330 1.330 1.730 ;
@@ -28,6 +32,7 @@ MACRO us_isolo_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.165 4.470 1.455 7.010 ;

@@ -7,11 +7,13 @@ MACRO us_lsdn_x1
   ORIGIN 0 0 ;
   FOREIGN us_lsdn_x1 0 0 ;
   SIZE 3.840 BY 7.560 ;
-  SYMMETRY X Y ;
+  SYMMETRY Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9090 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.860 1.260 1.150 1.660 ;
@@ -20,6 +22,7 @@ MACRO us_lsdn_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.605 4.470 2.895 7.010 ;

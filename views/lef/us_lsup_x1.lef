@@ -7,11 +7,13 @@ MACRO us_lsup_x1
   ORIGIN 0 0 ;
   FOREIGN us_lsup_x1 0 0 ;
   SIZE 11.520 BY 7.560 ;
-  SYMMETRY X Y ;
+  SYMMETRY Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.8007 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.515 2.650 0.805 3.050 ;
@@ -21,6 +23,7 @@ MACRO us_lsup_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6302 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.570 1.600 8.860 2.880 ;

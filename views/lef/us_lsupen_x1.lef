@@ -7,11 +7,13 @@ MACRO us_lsupen_x1
   ORIGIN 0 0 ;
   FOREIGN us_lsupen_x1 0 0 ;
   SIZE 13.920 BY 7.560 ;
-  SYMMETRY X Y ;
+  SYMMETRY Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.8007 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.515 2.650 0.805 3.050 ;
@@ -21,6 +23,8 @@ MACRO us_lsupen_x1
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4050 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 11.375 5.420 11.665 6.120 ;
@@ -29,6 +33,7 @@ MACRO us_lsupen_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.9928 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 11.375 1.430 12.780 1.590 ;

@@ -186,6 +186,10 @@ def test_input_without_gate_fails(tmp_path):
     build_fails(tmp_path, r"us_test\.gds: cell us_test: input 'A' reaches 0\.0000 um2 of gate", gate_contact=False)
 
 
+def test_layout_without_active_fails(tmp_path):
+    build_fails(tmp_path, r"us_test\.gds: cell us_test: input 'A' reaches 0\.0000 um2 of gate", active=False)
+
+
 def test_output_without_diffusion_fails(tmp_path):
     build_fails(tmp_path, r"us_test\.gds: cell us_test: output 'Y' reaches 0\.0000 um2 of diffusion",
                 drain_contacts=False)

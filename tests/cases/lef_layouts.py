@@ -62,6 +62,7 @@ def build(
     gate_contact=True,
     drain_contacts=True,
     poly_bridge=False,
+    active=True,
 ):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -89,7 +90,7 @@ def build(
         _pin(cell, layout, metal, shape, name, position, label=present, pin=present)
 
     # DEVICES
-    for box in ACTIVES:
+    for box in ACTIVES if active else []:
         cell.shapes(layout.layer(*ACTIVE)).insert(box)
     poly = A_POLY + [EN_POLY, db.Box(700, 5085, 800 + en_gate[0], 5085 + en_gate[1])]
     if poly_bridge:

@@ -264,7 +264,7 @@ def test_missing_delay_table_fails(library, tmp_path):
     text = library.read_text()
     cell = text.index("cell (us_lsdn_x1)")
     path = tmp_path / "broken.lib"
-    path.write_text(text[:cell] + _remove_group(text[cell:], "cell_fall (delay_7x7)"))
+    path.write_text(text[:cell] + _remove_group(text[cell:], "cell_fall (TIMING_DELAY_7x7ds1)"))
     with pytest.raises(ModelError, match=rf"{re.escape(str(path))}:\d+: cell us_lsdn_x1 pin Y timing from A: "
                                          r"0 cell_fall tables, expected 1"):
         write_models(path, tmp_path / "v")

@@ -75,9 +75,31 @@ verilog: liberty
 	$(PYTHON) -m usableshift.verilog_models --lib build/lib/usableshift_$(SET)_typ_1p20V_3p30V_25C.lib \
 	    --out build/verilog
 
-datasheets rowtest:
+datasheets:
 	@echo "make $@: this stage is not built yet and is listed in signoff/pending" >&2
 	@exit 1
+
+# ROUTED BLOCK
+# ORFS runs in its own folder, so the paths handed to it are absolute. The run folder
+# is cleared first, because ORFS does not see changes to the hooks or the config.
+# The core count is NUM_CORES, else the -j of this make, else nproc.
+ORFS_FLOW ?= /opt/orfs/flow
+ROWTEST_RUN := build/rowtest_central
+ROWTEST_RESULTS := $(ROWTEST_RUN)/results/ihp-sg13g2/rowtest_central/base
+ROWTEST_VIEWS := $(foreach cell,$(CELLS),build/lef/$(cell).lef build/gds/$(cell).gds) \
+    $(foreach corner,typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C,build/lib/usableshift_central_$(corner).lib)
+MAKE_JOBS := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
+NUM_CORES ?= $(or $(MAKE_JOBS),$(shell nproc))
+
+rowtest:
+	@for view in $(ROWTEST_VIEWS); do \
+	    [ -f $$view ] || { echo "make rowtest: $$view is missing, so run make library first" >&2; exit 1; }; \
+	done
+	rm -rf $(ROWTEST_RUN)
+	mkdir -p $(ROWTEST_RUN)
+	$(MAKE) -C $(ORFS_FLOW) DESIGN_CONFIG=$(CURDIR)/block/rowtest_central/config.mk \
+	    WORK_HOME=$(CURDIR)/$(ROWTEST_RUN) NUM_CORES=$(NUM_CORES) finish
+	cp $(foreach suffix,odb gds v sdc spef,$(ROWTEST_RESULTS)/6_final.$(suffix)) $(ROWTEST_RUN)/
 
 library: gds lef check-template liberty verilog
 

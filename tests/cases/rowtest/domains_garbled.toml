@@ -1,0 +1,1 @@
+high = ["hv_in", "hv_en"

@@ -1,0 +1,1 @@
+# no 3.3 V ports listed here

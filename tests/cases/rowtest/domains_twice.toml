@@ -1,0 +1,2 @@
+high = ["hv_in"]
+high = ["hv_en"]

@@ -1,0 +1,2 @@
+# 3.3 V ports
+high = ["hv_in", hv_en]

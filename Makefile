@@ -61,7 +61,7 @@ check-template: $(GDS_STAMP)
 	$(PYTHON) -m usableshift.check_template --gds build/gds --cells $(CELLS)
 
 # PORT DOMAINS
-ROWTEST_NETLIST ?= build/rowtest_central/results/ihp-sg13g2/rowtest_central/base/6_final.v
+ROWTEST_NETLIST ?= build/rowtest_central/6_final_power.v
 
 .PHONY: check-port-domain
 check-port-domain:
@@ -107,6 +107,7 @@ rowtest:
 	$(MAKE) -C $(ORFS_FLOW) DESIGN_CONFIG=$(CURDIR)/block/rowtest_central/config.mk \
 	    WORK_HOME=$(CURDIR)/$(ROWTEST_RUN) NUM_CORES=$(NUM_CORES) finish
 	cp $(foreach suffix,odb gds v sdc spef,$(ROWTEST_RESULTS)/6_final.$(suffix)) $(ROWTEST_RUN)/
+	openroad -exit -no_init -log $(ROWTEST_RUN)/power_netlist.log block/rowtest_central/power_netlist.tcl
 
 library: gds lef check-template liberty verilog
 

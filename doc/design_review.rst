@@ -52,7 +52,7 @@ First review
      - high
      - The stock flow puts 1.2 V kit buffers on the divider's 3.3 V ports, because OpenSTA does not count a level shifter as a buffer. The output would swing only 1.2 V, a thin gate would see 3.3 V, and signoff does not judge supply domains.
      - ``DONT_BUFFER_PORTS = 1``, dont_touch on the shifters, the isolators and their 3.3 V nets, and kit buffers instantiated on the 1.2 V ports. Our port-domain check shows from the routed netlist that each 3.3 V port meets only a usableshift shifter pin. signoff's port-buffer item gets a row whose reason starts with 'tool:'.
-     - Port-domain check with its tests.
+     - ``make check-port-domain`` (``usableshift/port_domain.py``, tests in ``tests/test_port_domain.py``) runs in the rowtest stage of ``.ci/run`` on the power-aware netlist that ``make rowtest`` writes from rowtest_central's routed database. Each of the four 3.3 V ports meets one shifter pin and nothing else, and VDDH reaches only the VDDH pins of the two up-shifters and the block's VDDH port. The block's flow sets ``DONT_BUFFER_PORTS = 1`` and dont_touch on our cells and their 3.3 V nets (``block/rowtest_central/``). signoff's port-buffer item belongs to the timing checks of a block configuration, which ``central`` does not run, so its 'tool:' row waits for the divider.
      - 5 (first use, on rowtest_central), 12 (divider)
    * - R7
      - medium
@@ -64,7 +64,7 @@ First review
      - medium
      - Some kit cells' NWell reaches 0.30 um past their side and down to y = 1.595 um, which left less PWell than NW.b1 to a VDDH NWell at the first margin. ThickGateOx 0.27 um inside two facing sides broke TGO.e. signoff's default neighbours reach only 0.24 um, so abutment would have shown neither.
      - The VDDH NWell is 2.10 um, thick NMOS Activ 0.92 um and ThickGateOx 0.43 um from a cell side. ``library.abuts`` adds sg13g2_slgcp_1, sg13g2_dlhq_1, sg13g2_o21ai_1 and sg13g2_nor2b_1. The template check measures the kit's largest NWell overhang from the kit's GDS.
-     - Abutment with the added neighbours passes for us_lsup_x1 and us_lsdn_x1 in ``signoff run signoff/central.toml``. ``make check-template`` measured the kit's overhang (0.300 um) and low edge (1.595 um) from the kit's GDS, and its tests in ``tests/test_check_template.py`` hold a case just past each limit. The first abutment run also failed TGO.e between two shifters mirrored about a VSS rail, so ThickGateOx now keeps 0.43 um from the top and bottom edges too.
+     - Abutment with the added neighbours passes for us_lsup_x1 and us_lsdn_x1 in ``signoff run signoff/central.toml``. ``make check-template`` measured the kit's overhang (0.300 um) and low edge (1.595 um) from the kit's GDS, and its tests in ``tests/test_check_template.py`` hold a case just past each limit. The first abutment run also failed TGO.e between two shifters mirrored about a VSS rail, so ThickGateOx now keeps 0.43 um from the top and bottom edges too. In rowtest_central (``make rowtest``) the LEF's ``SYMMETRY Y`` keeps every double-height cell in R0 on a row pair with VSS at the bottom, and signoff's routed check passes its DRC and LVS with every transistor's body compared (748 devices match in the last whole run of ``signoff run signoff/central.toml``).
      - 2
    * - R9
      - medium
@@ -94,8 +94,8 @@ Later review (issue 6)
    * - 1
      - The planned Metal2 VDDH bar (vertical, 0.3 um short of the top and bottom edges) crosses the VDD rail. A block's power-strap via stack could put its Metal2 pad on the bar and join VDD to VDDH. At a VSS rail a pad of rail height leaves only 0.08 um to the bar.
      - The bar lies wholly between the VDD rail and one VSS rail, with Metal2 spacing to a rail-height via pad at both ends. The numbers are keys under ``[vddh_pin]`` in ``template/double_height.toml``.
-     - Template check (step 2). A case in rowtest_central with a shifter's bar under a VDD strap (step 5).
-     - The template is fixed. The cells with a VDDH pin come in step 2.
+     - Template check (step 2). In rowtest_central a us_lsup_x1 is placed from the PDN's strap positions so that its VDDH bar lies under a vertical VDD strap on TopMetal1 (step 5).
+     - The template is fixed, and ``make check-template`` measures 0.24 um from each bar to a rail-height pad. In rowtest_central the strap's Metal2 via pad lies 0.315 um from the bar (Metal2 spacing is 0.21 um), the flow's hook stops the run if it ever comes closer, and signoff's routed check passes DRC and LVS of the block (748 devices match in the last whole run of ``signoff run signoff/central.toml``). A probe that drew a Metal2 bridge from the bar to that pad in a copy of the GDS made signoff's LVS report VDD and VDDH shorted.
    * - 2
      - ss_skew takes the ss section for both device types, so it weakens the thick PMOS loads too. Contention is worst with slow NMOS against fast PMOS, which is the kit's ``mos_sf`` section of ``cornerMOShv.lib``.
      - The sizing sweep and the contention bench run ss_skew with ``mos_sf`` for the thick devices at VDD = 1.08 V, VDDH = 3.60 V and -40, 25 and 125 C. The limit of 2 is kept.
@@ -105,7 +105,7 @@ Later review (issue 6)
      - The routed test blocks would get 1.2 V kit buffers on their 3.3 V ports, as the divider would (R6).
      - Both rowtest flows set ``DONT_BUFFER_PORTS = 1``, put dont_touch on the shifters and their 3.3 V nets, instantiate kit buffers on the 1.2 V ports only, and run the port-domain check. They carry the same 'tool:' row for signoff's port-buffer item.
      - Port-domain check on rowtest_central (step 5) and rowtest_core (step 14).
-     - Not built yet. Listed in ``signoff/pending``.
+     - rowtest_central sets ``DONT_BUFFER_PORTS = 1``, holds our cells, the 1.2 V port buffers and the 3.3 V nets dont_touch, and passes the port-domain check in ``.ci/run``. rowtest_core is listed in ``signoff/pending``.
 
 Review after the first landing
 ------------------------------

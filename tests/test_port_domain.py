@@ -54,13 +54,13 @@ def test_clean_block_passes(capsys):
     ]
 
 
-def test_clean_block_without_supply_pins_passes_and_says_so(capsys):
+def test_clean_block_without_supply_pins_fails_and_says_so(capsys):
     code, lines, _ = run(capsys, "clean_no_supply.v")
-    assert code == 0, lines
-    assert lines == CLEAN_PORTS + [
-        "supply VDDH  absent (no net VDDH and no usableshift VDDH supply pin in the netlist)",
-        "port-domain: 5 high ports, all passed",
-    ]
+    assert code == 1, lines
+    assert lines[:len(CLEAN_PORTS) + 1] == CLEAN_PORTS + [
+        "supply VDDH  absent (no net VDDH and no usableshift VDDH supply pin in the netlist)"]
+    assert problems(lines) == ["supply VDDH: up0, upen0 need VDDH, and the netlist has no supply pins to show what it reaches"]
+    assert lines[-1] == "port-domain: FAILED (1 problem)"
 
 
 def test_clean_block_as_openroad_writes_it_passes(capsys):
@@ -80,7 +80,7 @@ def test_escaped_scalar_is_not_the_bus_bit_of_the_same_spelling(capsys):
         "port ctrl_h[0]  meets \\dn[0]/A (us_lsdn_x1 input VDDH)  ok",
         "port y_h[2] (= up_y[1])  meets \\up[1]/Y (us_lsup_x1 output VDDH)  ok",
         "port y_h[1] (= up_y[0])  meets \\up[0]/Y (us_lsup_x1 output VDDH)  ok",
-        "supply VDDH  absent (no net VDDH and no usableshift VDDH supply pin in the netlist)",
+        "supply VDDH  meets \\up[0]/VDDH (us_lsup_x1 power VDDH), \\up[1]/VDDH (us_lsup_x1 power VDDH), port VDDH  ok",
         "port-domain: 4 high ports, all passed",
     ]
 
@@ -312,7 +312,7 @@ def test_make_target_takes_the_netlist_from_its_variable():
     assert done.returncode == 0, done.stderr
     assert done.stdout.split() == [
         ".venv/bin/python", "-m", "usableshift.port_domain",
-        "--netlist", "build/rowtest_central/results/ihp-sg13g2/rowtest_central/base/6_final.v",
+        "--netlist", "build/rowtest_central/6_final_power.v",
         "--domains", "block/rowtest_central/domains.toml"]
     done = subprocess.run(["make", "-n", "check-port-domain", "ROWTEST_NETLIST=other/6_final.v"],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)

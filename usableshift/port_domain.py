@@ -705,9 +705,15 @@ def check(netlist, entries, library, kit, domains_path):
             lines.append(f"{label}{name}  meets {met}  {verdict}")
         problems += found
 
-    # ORFS writes 6_final.v without supply pins, so the supply line says when VDDH was not seen.
+    # ORFS writes 6_final.v without supply pins. Where a placed cell needs VDDH, such a netlist
+    # cannot show what VDDH reaches, so it fails; write it with write_verilog -include_pwr_gnd.
     if not any(group.supply() for group in groups.values()):
+        needing = sorted({instance.name for instance in netlist.instances if instance.master in library.cells
+                          and SUPPLY_NET in library.cells[instance.master].supplies})
         lines.append(f"supply {SUPPLY_NET}  absent (no net {SUPPLY_NET} and no usableshift VDDH supply pin in the netlist)")
+        if needing:
+            problems.append(f"supply {SUPPLY_NET}: {', '.join(needing)} need {SUPPLY_NET}, and the netlist has no supply pins "
+                            "to show what it reaches")
     return Report(lines, problems, len(high_bits))
 
 

@@ -2,8 +2,10 @@
 module pd_names (a,
     ctrl_h,
     q,
-    y_h);
+    y_h,
+    VDDH);
  input a;
+ input VDDH;
  input [1:0] ctrl_h;
  output [1:0] q;
  output [2:1] y_h;
@@ -15,9 +17,11 @@ module pd_names (a,
  sg13g2_buf_1 \in.buf  (.A(a),
     .X(\ctrl_h[1] ));
  us_lsup_x1 \up[0]  (.A(\ctrl_h[1] ),
-    .Y(up_y[0]));
+    .Y(up_y[0]),
+    .VDDH(VDDH));
  us_lsup_x1 \up[1]  (.A(\ctrl_h[1] ),
-    .Y(up_y[1]));
+    .Y(up_y[1]),
+    .VDDH(VDDH));
  us_lsdn_x1 \dn[0]  (.A(ctrl_h[0]),
     .Y(low[0]));
  us_lsdn_x1 \dn[1]  (.A(ctrl_h[1]),

@@ -43,6 +43,8 @@ us_lsupen_x1 has the same input stage, guard ring, pull-downs, loads and VDDH pi
 | `make library` | builds GDS, LEF, the extracted netlists, Liberty at tt, ss and ff and the Verilog models under build/, and runs the template check (the main job) |
 | `make test` | runs the unit tests |
 | `make check-template` | measures the thick-zone spacings of the built GDS against the layout rules and the kit's NWell overhang |
+| `make rowtest` | places and routes `block/rowtest_central` with OpenROAD-flow-scripts in build/rowtest_central, on `NUM_CORES` cores |
+| `make check-port-domain` | checks the 3.3 V ports and VDDH of the routed block |
 | `make signoff` | runs `signoff run signoff/central.toml` |
 | `make update-views` | copies the built LEF, Liberty and Verilog into views/, which are the committed views |
 
@@ -78,7 +80,13 @@ All geometry comes from `template/double_height.toml`, and the cell generators a
 
 The project needs the machine's `signoff` command, which judges the built views with the kit's DRC deck, Magic and netgen, ngspice and OpenSTA. Nothing is signed off unless the last line of `signoff run` reads SIGNOFF PASS. Items that are not met yet are listed in `signoff/pending` with their reasons, and CI prints that list. The specification part, `signoff/central.limits.toml`, is a locked copy and is never edited here.
 
-`.ci/run` installs what it needs, runs `make test`, `make library` and one whole `signoff run signoff/central.toml`, prints `signoff/pending` and the wall time of each stage. The fill cell has no logic, so `benches/fill_leakage.sp` bounds its VDD leakage in place of the logic and arcs checks.
+`.ci/run` installs what it needs, runs `make test`, `make library`, `make rowtest` with `make check-port-domain`, and one whole `signoff run signoff/central.toml`, then prints `signoff/pending` and the wall time and core-minutes of each stage. The fill cell has no logic, so `benches/fill_leakage.sp` bounds its VDD leakage in place of the logic and arcs checks.
+
+## Routed test block
+
+`block/rowtest_central/` places and routes every central cell beside kit flip-flops, a NAND gate and buffers with OpenROAD-flow-scripts on the `ihp-sg13g2` platform (`make rowtest`, after `make library`). The flow fixes our cells in R0 on row pairs with VSS at the bottom, puts one us_lsup_x1 with its VDDH bar under a VDD power strap, and draws VDDH itself after the PDN as a Metal3 strap with a Via2 onto each shifter's bar and a block pin, since pdngen does not route a secondary supply pin. `make check-port-domain` then shows from the routed netlist that each 3.3 V port meets only a shifter pin of its level and that VDDH reaches no kit cell. signoff's routed check runs the kit's DRC and LVS on the block's GDS. The block's own notes are in `block/rowtest_central/README.md`, and its timing at tt is in `block/rowtest_central/timing_tt.txt`.
+
+The LEF gives `SYMMETRY Y`, because a flip about X would put a double-height cell's VSS rails on VDD rails, and the detailed placer does so without a complaint from `check_placement`. Each input carries `ANTENNAGATEAREA` and each output `ANTENNADIFFAREA`, measured from the GDS, and us_fill_dh is `CORE SPACER`. The Liberty tables use the kit's template names (`TIMING_DELAY_7x7ds1`, `POWER_7x7ds1`), so that they survive a flow that merges the Liberty files under the kit's header.
 
 ## Benches
 

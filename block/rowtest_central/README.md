@@ -18,7 +18,7 @@ rowtest_central is the routed test block of the central cells. Two sg13g2_dfrbp_
 
 ## Flow
 
-`make rowtest` runs OpenROAD-flow-scripts in `build/rowtest_central` and copies `6_final.{odb,gds,v,sdc,spef}` there. It needs the views that `make library` builds. `DONT_BUFFER_PORTS` is set, and the 3.3 V nets, the usableshift cells and the 1.2 V port buffers are dont_touch from `1_synth` on (`dont_touch.tcl`), because the floorplan's repair_timing removed the port buffers in a trial run.
+`make rowtest` runs OpenROAD-flow-scripts in `build/rowtest_central` and copies `6_final.{odb,gds,v,sdc,spef}` there. It then writes `6_final_power.v` from the routed database with supply pins (`power_netlist.tcl`), because the flow's own netlist has none and the port-domain check must see what VDDH reaches. It needs the views that `make library` builds. `DONT_BUFFER_PORTS` is set, and the 3.3 V nets, the usableshift cells and the 1.2 V port buffers are dont_touch from `1_synth` on (`dont_touch.tcl`), because the floorplan's repair_timing removed the port buffers in a trial run.
 
 - `place_cells.tcl` (after the floorplan) fixes the cells without VDDH in R0 on the R0 row pair below the middle, so both VSS rails of each cell lie on VSS rails.
 - `place_shifters.tcl` (after the PDN) reads the vertical VDD straps from the database and fixes us_lsup_x1 in R0 on the middle row pair with its VDDH bar under one of them. It measures the VDD via shapes on Metal2 inside the cell against the bar and stops the flow if one is closer than the Metal2 spacing. The other shifters follow to its left.

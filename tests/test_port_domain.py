@@ -11,6 +11,7 @@ from usableshift.port_domain import KIT_LEF, KitPin, read_kit_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "port_domain"
+FIXTURES = Path(__file__).parent / "fixtures" / "port_domain"
 
 
 def run(capsys, netlist, domains="clean.toml", *options):
@@ -64,7 +65,7 @@ def test_clean_block_without_supply_pins_fails_and_says_so(capsys):
 
 
 def test_clean_block_as_openroad_writes_it_passes(capsys):
-    code, lines, _ = run(capsys, "clean_openroad.v")
+    code, lines, _ = run(capsys, FIXTURES / "clean_openroad.v")
     assert code == 0, lines
     assert lines == CLEAN_PORTS + [
         "supply VDDH  meets up0/VDDH (us_lsup_x1 power VDDH), upen0/VDDH (us_lsupen_x1 power VDDH), port VDDH  ok",

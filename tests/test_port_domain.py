@@ -309,12 +309,16 @@ def test_command_exit_codes_and_no_files_written(tmp_path, case, code):
 
 
 def test_make_target_takes_the_netlist_from_its_variable():
-    done = subprocess.run(["make", "-n", "check-port-domain"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    # Under make test the outer make's flags would reach this one, so they are left out.
+    outer = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"}
+    environment = {name: value for name, value in os.environ.items() if name not in outer}
+    done = subprocess.run(["make", "--no-print-directory", "-n", "check-port-domain"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.split() == [
         ".venv/bin/python", "-m", "usableshift.port_domain",
         "--netlist", "build/rowtest_central/6_final_power.v",
         "--domains", "block/rowtest_central/domains.toml"]
-    done = subprocess.run(["make", "-n", "check-port-domain", "ROWTEST_NETLIST=other/6_final.v"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["make", "--no-print-directory", "-n", "check-port-domain", "ROWTEST_NETLIST=other/6_final.v"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert "--netlist other/6_final.v" in done.stdout

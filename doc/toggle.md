@@ -107,12 +107,12 @@ Each binding row that is missed stands in `signoff/pending` as `central:spec:ROW
 
 | Corner | Runs | Core-minutes |
 | --- | --- | --- |
-| tt | 77 | 0.71 |
-| ss | 77 | 0.67 |
-| ff | 77 | 0.76 |
+| tt | 77 | 0.75 |
+| ss | 77 | 0.79 |
+| ff | 77 | 0.69 |
 | ss_skew | 77 | 0.75 |
-| sf_skew | 77 | 0.77 |
-| all | 385 | 3.67 |
+| sf_skew | 77 | 0.68 |
+| all | 385 | 3.65 |
 
 The core-minutes are the CPU time of the ngspice processes that the bench started, as the operating system counts it for child processes. The bench's own Python process is not counted. Started with nothing to do it takes about 1.1 s of CPU, so it adds under 0.1 core-minutes over the five corners. The plan allows about 10 core-minutes for the bench.
 

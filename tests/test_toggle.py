@@ -12,7 +12,7 @@ from usableshift.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "toggle"
-GOOD_LOG = CASES / "us_lsup_x1_tt.log"
+GOOD_LOG = CASES / "us_lsup_x1_tt.out"
 RUN = CASES / "run"
 LIMITS = CASES / "limits.toml"
 
@@ -98,7 +98,7 @@ def test_a_real_search_is_read_back():
 
 
 def test_no_pass_at_the_floor_is_a_listed_miss():
-    search = read_search(CASES / "floor_miss.log", "us_lsup_x1")
+    search = read_search(CASES / "floor_miss.out", "us_lsup_x1")
     assert search.miss and search.rate == 0 and search.limit == "swing"
 
     outcome = outcome_of({cell.name: read_search(GOOD_LOG, cell.name) for cell in toggle.CELLS})
@@ -110,8 +110,8 @@ def test_no_pass_at_the_floor_is_a_listed_miss():
 
 
 def test_a_pass_at_the_ceiling_fails_the_search():
-    with pytest.raises(SimulationError, match=r"ceiling_pass.log:2: us_lsup_x1: the cell passes at the ceiling"):
-        read_search(CASES / "ceiling_pass.log", "us_lsup_x1")
+    with pytest.raises(SimulationError, match=r"ceiling_pass.out:2: us_lsup_x1: the cell passes at the ceiling"):
+        read_search(CASES / "ceiling_pass.out", "us_lsup_x1")
 
 
 def test_missing_log_fails():
@@ -122,44 +122,44 @@ def test_missing_log_fails():
 def test_garbled_step_fails_with_its_line(tmp_path):
     path = edited(tmp_path, lambda text: text.replace(step_line(text, 2), step_line(text, 2).replace("failed none", "failed nothing")))
     number = path.read_bytes().decode().split("\n").index(step_line(path.read_bytes().decode(), 2)) + 1
-    with pytest.raises(SimulationError, match=rf"us_lsup_x1_tt.log:{number}: garbled step"):
+    with pytest.raises(SimulationError, match=rf"us_lsup_x1_tt.out:{number}: garbled step"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_number_that_is_no_number_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace("duty_low 0.585834", "duty_low 0.58x834"))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: garbled step"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: garbled step"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_pass_printed_with_its_duty_outside_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace("duty_high 0.599482 pass 1", "duty_high 0.600482 pass 1"))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: the step says pass 1 failed none, "
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: the step says pass 1 failed none, "
                                               r"but its figures give pass 0 failed duty"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_step_out_of_order_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace("step 4 index 320", "step 4 index 352"))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: step 4 tries index 352, but the search is due at index 320"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: step 4 tries index 352, but the search is due at index 320"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_skipped_step_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace(step_line(text, 5) + "\n", ""))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: step 6 where step 5 was due"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: step 6 where step 5 was due"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_wrong_frequency_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace("frequency 1.77828E+08", "frequency 1.77838E+08"))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: index 288 is 1.77828e\+08 Hz"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: index 288 is 1.77828e\+08 Hz"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_search_without_its_end_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace("toggle end steps 11\n", ""))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log: the search of us_lsup_x1 did not finish"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out: the search of us_lsup_x1 did not finish"):
         read_search(path, "us_lsup_x1")
 
 
@@ -169,26 +169,26 @@ def test_a_search_that_stops_early_fails(tmp_path):
             text = text.replace(step_line(text, number) + "\n", "")
         return text.replace("toggle end steps 11", "toggle end steps 6")
     path = edited(tmp_path, cut)
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: the search of us_lsup_x1 ended at step 6, before it was decided"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: the search of us_lsup_x1 ended at step 6, before it was decided"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_wrong_step_count_at_the_end_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace("toggle end steps 11", "toggle end steps 12"))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: the search ends after 12 steps, but 11 were printed"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: the search ends after 12 steps, but 11 were printed"):
         read_search(path, "us_lsup_x1")
 
 
 def test_an_error_line_fails(tmp_path):
     path = edited(tmp_path, lambda text: text.replace("toggle end steps 11", "Error: no such vector passed\ntoggle end steps 11"))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: Error: no such vector passed"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: Error: no such vector passed"):
         read_search(path, "us_lsup_x1")
 
 
 def test_a_missing_vector_warning_fails(tmp_path):
     warning = "Reference value :  1.2e-06\rWarning from checkvalid: vector passed is not available or has zero length."
     path = edited(tmp_path, lambda text: text.replace("toggle end steps 11", warning + "\ntoggle end steps 11"))
-    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.log:\d+: Warning from checkvalid"):
+    with pytest.raises(SimulationError, match=r"us_lsup_x1_tt.out:\d+: Warning from checkvalid"):
         read_search(path, "us_lsup_x1")
 
 
@@ -211,7 +211,7 @@ def test_ratio_of_each_cell_to_its_kit_cell():
 
 def test_a_zero_kit_rate_fails():
     searches = {cell.name: read_search(GOOD_LOG, cell.name) for cell in toggle.CELLS}
-    searches["sg13g2_LevelDown"] = read_search(CASES / "floor_miss.log", "sg13g2_LevelDown")
+    searches["sg13g2_LevelDown"] = read_search(CASES / "floor_miss.out", "sg13g2_LevelDown")
     with pytest.raises(SimulationError, match="sg13g2_LevelDown, the reference of us_lsdn_x1, has no pass at 1 MHz"):
         toggle.report(outcome_of(searches))
 

@@ -6,7 +6,7 @@ SET ?= central
 
 PYTHON := .venv/bin/python
 
-.PHONY: .venv test gds lef check-template extract characterise liberty verilog datasheets rowtest library signoff update-views clean
+.PHONY: .venv test gds lef check-template extract characterise liberty verilog datasheets rowtest library toggle-compare signoff update-views clean
 
 # PYTHON ENVIRONMENT
 # pyenv shims are skipped, because they follow pyenv's own version choice.
@@ -110,6 +110,12 @@ rowtest:
 	openroad -exit -no_init -log $(ROWTEST_RUN)/power_netlist.log block/rowtest_central/power_netlist.tcl
 
 library: gds lef check-template liberty verilog
+
+# SECOND METHOD
+# The toggle rate of us_lsup_x1 at tt from a KLayout-PEX extraction and by hand, beside the bench's
+toggle-compare: library
+	signoff extract signoff/$(SET).toml sg13g2_buf_1
+	$(PYTHON) -m usableshift.benches.toggle_compare
 
 # SIGN-OFF
 signoff:

@@ -22,7 +22,7 @@ First review
      - high
      - The first us_lsupen_x1 clamped the node ahead of its output inverter, so EN low drove Y to VDDH instead of VSS. This held for both values of A and with VDD off.
      - The output stage is a thick NOR2 on VDDH of that node and ENB. EN low pulls Y to VSS with no path from VDDH, whatever A and VDD do.
-     - The isolation bench (``benches/isolation.sp``) on the extracted us_lsupen_x1, EN low with A low and high and with VDD up and at 0 V, at all five corners. The row lsupen_clamp of ``signoff run signoff/central.toml`` reads the worst Y, 0.23 uV at ss (the limit is 0.1 V). Logic passes for the cell at tt, ss and ff in the same run. The lsupen_no_clamp fault comes in step 6.
+     - The isolation bench (``benches/isolation.sp``) on the extracted us_lsupen_x1, EN low with A low and high and with VDD up and at 0 V, at all five corners. The row lsupen_clamp of ``signoff run signoff/central.toml`` reads the worst Y, 0.23 uV at ss (the limit is 0.1 V). Logic passes for the cell at tt, ss and ff in the same run. ``tests/faults/lsupen_no_clamp.patch`` turns the NOR2 back into an inverter in netlist and layout alike, and the faults check catches it by lsupen_clamp (3.6 V at ff against a limit of 0.1 V).
      - 4, 6 (fault)
    * - R2
      - high
@@ -34,7 +34,7 @@ First review
      - high
      - The first toggle targets lay beyond the kit's own sg13g2_LevelUp, and the narrow duty window alone held the cell well below them. No toggle row could pass, so the cross-cut fault had nothing to break, and logic passed the cut cell.
      - Binding targets are committed after bench runs of the sized cell and of sg13g2_LevelUp. The ss target of us_lsup_x1 lies between the cut cell's rate and the clean cell's. The duty window is 45% to 55% for us_lsupdiff_x2 and 40% to 60% for the other cells. The search starts at 1 MHz, and no pass there is a listed miss. The first targets stay as stretch rows.
-     - Toggle bench tests. Faults check on lsup_cross_cut.
+     - The toggle bench (``usableshift/benches/toggle.py``, ``tests/test_toggle.py``) runs sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_and2_1 in the same search as our cells at every corner, with the window of 40% to 60%, and ``doc/toggle.md`` gives its rates from a signoff run. The clean us_lsup_x1 misses the ratio of 1.0 at tt, ss, ff and ss_skew (0.316 at tt), so the ratio rows are listed misses and the cross-cut fault is caught by logic instead (R11). In the faults check of ``signoff run signoff/central.toml`` the cut cell fails logic at every corner.
      - 6
    * - R4
      - high
@@ -58,7 +58,7 @@ First review
      - medium
      - The supply inductor and the decap resonate inside the scanned band, so pass and fail are not monotonic in frequency and a bisection can land anywhere. The droop at 0 pF is not an L di/dt figure, and the planned bank of us_lsup_x4 came too late in the order.
      - A fixed log-spaced frequency grid, with the lowest failing rate printed beside the LC resonance. A bank of 16 us_lsup_x1 driving 50 fF each. A second method at 20 pF (Q/C droop and ring period). The study runs at tt, because it reports and does not gate.
-     - Supply-noise report. Hand check at 20 pF.
+     - Supply-noise report. Hand check at 20 pF. The grid rule belongs to the supply-noise study only. The toggle bench bisects, because its pass and fail are monotonic in frequency with no inductor in the bench (R13).
      - 9
    * - R8
      - medium
@@ -124,7 +124,7 @@ Review after the first landing
      - high
      - No toggle row could catch the cross-cut fault, because the clean cell already missed its ratio, and a cut at the opposite load's gate made the cell faster while Y still swung from rail to rail.
      - The cut separates the pull-down's drain from the rest of node x, so that Y sticks, and the fault entry names logic.
-     - Faults check on lsup_cross_cut.
+     - ``tests/faults/lsup_cross_cut.patch`` moves the drain of the pull-down on A to a net of its own in the netlist and the layout alike, so LVS still matches. In the faults check of ``signoff run signoff/central.toml`` it is caught by logic (us_lsup_x1 at tt: after A rises, Y stays at 0 V where the model says 1), and us_lsupen_x1, which shares the core drawing, is unchanged.
      - 6
    * - R12
      - high
@@ -136,17 +136,17 @@ Review after the first landing
      - medium
      - A log-spaced frequency grid quantises every ratio to its step, so a row of 0.9 acts as 1.0. A kit rate of 0 makes every row that has only a minimum pass, and kit schematics carry no parasitics.
      - A bisection to 2%. A zero or missing kit rate fails the row. Kit cells come from ``signoff extract`` netlists where the command can extract them.
-     - Toggle bench tests.
+     - The toggle bench bisects an index over 512 log-spaced frequencies from 1 MHz to 10 GHz, 1.8% apart, in 11 runs, and ``tests/test_toggle.py`` converges a synthetic search to one step. A kit rate of 0 or none makes the bench exit non-zero, so its rows cannot pass (tested). sg13g2_and2_1 and sg13g2_buf_1 come from ``signoff extract``. signoff cannot extract sg13g2_LevelUp and sg13g2_LevelDown, so they run from the kit's sg13g2_io schematics, and the bench says so at every corner.
      - 6
    * - R14
      - high
      - A log grid from 1 MHz needs about 40 runs per search, which at five corners would take about 70 core-minutes.
      - A 2% bisection of about 11 runs in one ngspice process per search, with a coarse time step, and kit references searched once per corner.
-     - The stage table of ``.ci/run``.
+     - The bench prints its run count and core-minutes. In its signoff run it made 77 runs a corner, 385 in all, for 3.65 ngspice core-minutes over the five corners (``doc/toggle.md``).
      - 6
    * - R15
      - medium
      - The second method cannot see a swapped edge, because a swap moves the duty cycle as far the other way at the same rate.
      - The comparison also gives the signed duty cycle at one frequency and the polarity of Y.
-     - Second-method toggle run.
+     - ``make toggle-compare`` (``usableshift/benches/toggle_compare.py``, ``doc/toggle_second_method.md``) searches us_lsup_x1 at tt on the Magic and the KLayout-PEX extraction and gives 205 and 172 MHz, beside a hand estimate of 213 MHz from the two delays, all within the stated factor of 1.25. At 103 MHz the duty of Y is 54.8% on the Magic netlist, above 50% because the fall is the slower edge, and Y follows A. ``tests/test_toggle_compare.py`` shows that swapped edges move the duty below 50% and that an inverted output is told apart.
      - 6

@@ -1,0 +1,101 @@
+import math
+
+import numpy as np
+import pytest
+
+from usableshift.benches import toggle_compare
+from usableshift.benches.toggle_compare import CompareError, agree, hand_rate, reorder_ports, shape
+
+PS = 1e-12
+
+
+# HAND ESTIMATE
+
+def test_hand_rate_of_the_first_drawn_up_shifter():
+    # 346 ps rise and 751 ps fall: the duty reaches 60% where 405 ps is a tenth of the period, at 246.9 MHz
+    assert hand_rate(346 * PS, 751 * PS) == pytest.approx(246.9e6, rel=1e-3)
+
+
+def test_hand_rate_ignores_which_edge_is_slow():
+    assert hand_rate(751 * PS, 346 * PS) == hand_rate(346 * PS, 751 * PS)
+    assert hand_rate(300 * PS, 300 * PS) == math.inf
+
+
+@pytest.mark.parametrize("one, other, expected", [
+    (100.0, 125.0, True), (125.0, 100.0, True), (100.0, 125.1, False), (125.1, 100.0, False), (0.0, 100.0, False),
+])
+def test_agreement_in_both_orders(one, other, expected):
+    assert agree(one, other) is expected
+
+
+# DUTY AND POLARITY
+
+def waves(rise_delay, fall_delay, frequency=100e6, inverted=False, rail_in=1.2, rail_out=3.3):
+    """A square input and an output that follows it after the given delays, sampled finely."""
+    period = 1 / frequency
+    time = np.arange(0, toggle_compare.DUTY_PERIODS * period, period / 2000)
+    phase = np.mod(time, period)
+    high_in = phase >= period / 2
+    # Y rises rise_delay after the input's rising edge at period/2 and falls fall_delay after its falling edge
+    rise_at, fall_at = period / 2 + rise_delay, period + fall_delay
+    high_out = ((phase >= rise_at) | (phase < fall_at - period)) & ~((phase >= fall_at - period) & (phase < rise_at))
+    if inverted:
+        high_out = ~high_out
+    return {"time": time, "v(in)": high_in * rail_in, "v(y)": high_out * rail_out}
+
+
+def test_a_slow_fall_gives_a_duty_above_half():
+    found = shape(waves(200 * PS, 600 * PS), 100e6, 1.2, 3.3, "case")
+    assert found.duty == pytest.approx(0.5 + 400 * PS * 100e6, abs=2e-3)
+    assert found.polarity == 1
+    assert found.rise_delay == pytest.approx(200 * PS, abs=5 * PS)
+    assert found.fall_delay == pytest.approx(600 * PS, abs=5 * PS)
+
+
+def test_swapped_edges_move_the_duty_the_other_way():
+    found = shape(waves(600 * PS, 200 * PS), 100e6, 1.2, 3.3, "case")
+    assert found.duty == pytest.approx(0.5 - 400 * PS * 100e6, abs=2e-3)
+    assert found.rise_delay == pytest.approx(600 * PS, abs=5 * PS)
+
+
+def test_an_inverted_output_is_told_apart():
+    found = shape(waves(200 * PS, 600 * PS, inverted=True), 100e6, 1.2, 3.3, "case")
+    assert found.polarity == -1
+
+
+def test_an_output_that_never_moves_fails():
+    wave = waves(200 * PS, 600 * PS)
+    wave["v(y)"] = np.zeros_like(wave["v(y)"])
+    with pytest.raises(CompareError, match="case: no output edge"):
+        shape(wave, 100e6, 1.2, 3.3, "case")
+
+
+# NETLISTS
+
+def test_ports_take_the_schematics_order(tmp_path):
+    path = tmp_path / "kpex.spice"
+    path.write_text("* made by KLayout-PEX\n.SUBCKT us_lsup_x1 VDDH Y A VDD VSS\nX1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ENDS\n")
+    text = reorder_ports(path, "us_lsup_x1", ["A", "Y", "VDD", "VDDH", "VSS"])
+    assert text.split("\n")[1] == ".SUBCKT us_lsup_x1 A Y VDD VDDH VSS"
+    assert text.split("\n")[2] == "X1 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u"
+
+
+def test_other_ports_fail_naming_the_line(tmp_path):
+    path = tmp_path / "kpex.spice"
+    path.write_text("* made by KLayout-PEX\n.SUBCKT us_lsup_x1 VDDH Y A VDD VSS VSUBS\n.ENDS\n")
+    with pytest.raises(CompareError, match=r"kpex.spice:2: ports VDDH Y A VDD VSS VSUBS"):
+        reorder_ports(path, "us_lsup_x1", ["A", "Y", "VDD", "VDDH", "VSS"])
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    path = tmp_path / "kpex.spice"
+    path.write_text(".SUBCKT us_other A Y\n.ENDS\n")
+    with pytest.raises(CompareError, match="kpex.spice: no .subckt us_lsup_x1"):
+        reorder_ports(path, "us_lsup_x1", ["A", "Y"])
+
+
+def test_a_missing_gds_fails(tmp_path):
+    schematic = tmp_path / "us_lsup_x1.spice"
+    schematic.write_text(".subckt us_lsup_x1 A Y VDD VDDH VSS\n.ends\n")
+    with pytest.raises(CompareError, match="none.gds: no such GDS"):
+        toggle_compare.kpex_netlist(tmp_path / "none.gds", schematic, "us_lsup_x1", tmp_path)

@@ -96,6 +96,7 @@ signoff runs our benches on the extracted netlists at all five locked corners an
 | --- | --- | --- | --- |
 | isolation | `benches/isolation.sp`, `usableshift/benches/isolation.py` | `lsupen_y_v`, `isolo_y_v` | Holds EN low with A low and high after the supplies ramp up, and for us_lsupen_x1 also with VDD at 0 V. The post script prints each cell's Y farthest from 0 V. |
 | contention | `usableshift/benches/contention.py`, `benches/contention.sp` | `margin` | Holds the cross-coupled node of us_lsup_x1 and us_lsupen_x1 at VDDH/2 on both sides, with the load's gate at 0 V and the pull-down's gate at VDD, at -40, 25 and 125 C. It prints the least ratio of pull-down to load current. |
+| toggle | `usableshift/benches/toggle.py`, `benches/toggle/` | `CELL_over_kit` | Bisects, at each corner, the highest square-wave rate at which each cell's Y still swings from below 10% to above 90% of its rail with a duty from 40% to 60%, beside sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_and2_1 in the same bench, and prints our rate over the kit cell's. |
 | ramps | `usableshift/benches/ramps.py`, `benches/ramps/` | `mismatches` | Ramps VDD before VDDH and VDDH before VDD (and both down) with the inputs held at each value, and samples Y at the end of each plateau in ngspice and in Icarus on the power-aware models. It counts the samples where the two disagree. |
 
 An extracted netlist is flat, so a deck cannot put a source on the node inside the cell. The contention bench therefore writes a copy of each cell in which the pull-down's and the load's terminals on the node become ports of their own, each held at VDDH/2 by its own source, so that the two currents are read apart. On the schematic at the sizing sweep's worst point it gives the sweep's 2.460 (`tests/test_contention.py`).
@@ -112,3 +113,5 @@ The figures of the last whole run of `signoff run signoff/central.toml` (build/s
 | mismatches | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The margin is lowest at -40 C at every corner, and the two cells and both sides give the same value, because the cores are equal.
+
+The toggle rates per cell and corner, the lowest rate of each cell and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. us_lsdn_x1 and us_isolo_x1 meet their rows at every corner. The up-shifters reach only a third to a half of sg13g2_LevelUp's rate at tt, ss and ff, because their fall takes about twice their rise and the duty leaves the window, and these misses are in `signoff/pending` until their edges are balanced. `make toggle-compare` checks the bench once against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`).

@@ -45,6 +45,7 @@ us_lsupen_x1 has the same input stage, guard ring, pull-downs, loads and VDDH pi
 | `make check-template` | measures the thick-zone spacings of the built GDS against the layout rules and the kit's NWell overhang |
 | `make rowtest` | places and routes `block/rowtest_central` with OpenROAD-flow-scripts in build/rowtest_central, on `NUM_CORES` cores |
 | `make check-port-domain` | checks the 3.3 V ports and VDDH of the routed block |
+| `make toggle-compare` | runs the toggle search of us_lsup_x1 at tt on a KLayout-PEX extraction beside signoff's and a hand estimate, and writes `doc/toggle_second_method.md` |
 | `make signoff` | runs `signoff run signoff/central.toml` |
 | `make update-views` | copies the built LEF, Liberty and Verilog into views/, which are the committed views |
 

@@ -1,0 +1,3 @@
+* no buffer here
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends

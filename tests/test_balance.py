@@ -177,3 +177,12 @@ def test_kit_buffer_missing_or_absent():
         balance.kit_buffer(CASES / "nothere.spice")
     with pytest.raises(balance.BalanceError, match="no_buffer.spice: no .subckt sg13g2_buf_1"):
         balance.kit_buffer(CASES / "no_buffer.spice")
+
+
+def test_least_estimate_takes_the_lowest_ratio():
+    found = result("one", 2.3, {"tt": 649})
+    found.edges = {corner: edges_of(300e-12, 300e-12) for corner in balance.LOCKED}
+    found.edges["ss"] = edges_of(300e-12, 665e-12)
+    found.edges["ff"] = edges_of(300e-12, 400e-12)
+    ratio, corner = balance.least_estimate(found)
+    assert corner == "ss" and ratio == pytest.approx(0.1 / 365e-12 / 1e6 / 274)

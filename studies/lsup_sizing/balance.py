@@ -46,6 +46,7 @@ DUTY_MOST = 0.6
 # sg13g2_LevelUp's searched rates from doc/toggle.md, in MHz.
 LEVELUP_MHZ = {"tt": 649, "ss": 274, "ff": 791, "ss_skew": 279, "sf_skew": 274}
 LOCKED = ("tt", "ss", "ff", "ss_skew", "sf_skew")
+SEARCHED = ("tt", "ss")  # the other corners are estimated only, to bound the run time
 MIXED = "ss_skew thin ss, thick sf"
 
 
@@ -259,7 +260,12 @@ def edge_run(design_name, cell_netlist, point, setting, folder):
         "vdd": vdd, "vddh": vddh, "delay": toggle.number(PERIOD / 2), "edge": toggle.number(EDGE),
         "width": toggle.number(PERIOD / 2 - EDGE), "period": toggle.number(PERIOD), "load": toggle.number(LOAD),
         "step": toggle.number(STEP), "stop": toggle.number(stop), "waves": waves})
-    log = ngspice.run(folder / f"{stem}.sp", text)
+    log = folder / f"{stem}.log"
+    # A run whose deck is unchanged and whose log and waves are whole is read again rather than rerun.
+    deck = folder / f"{stem}.sp"
+    if not (deck.is_file() and deck.read_text() == text and log.is_file() and (folder / waves).is_file()):
+        log = ngspice.run(deck, text)
+    ngspice.check_log(log)
     wave = ngspice.waves(folder / waves, ["v(a)", "v(y)"], stop)
     return edges(wave, vdd, vddh, PERIOD, SETTLE, log)
 
@@ -304,27 +310,17 @@ def children_seconds():
 
 # CANDIDATES
 def designs():
-    wide = sweep.Load(0.5, 0.45)
     short = sweep.Load(0.3, 0.45)
     drawn = sweep.Load(0.3, 0.8)
     return [
         Design("drawn", "drawn", drawn, (DRAWN_OUTPUT,), pulldown=sweep.Pulldown(1.8, 2)),
-        # shorter or wider loads, stronger pull-downs
-        Design("load_0.3x0.6", "load", sweep.Load(0.3, 0.6), (DRAWN_OUTPUT,)),
+        # shorter load, stronger pull-downs
         Design("load_0.3x0.45", "load", short, (DRAWN_OUTPUT,)),
-        Design("load_0.4x0.45", "load", sweep.Load(0.4, 0.45), (DRAWN_OUTPUT,)),
-        Design("load_0.5x0.45", "load", wide, (DRAWN_OUTPUT,)),
         # low switching point on x's slow rise
-        Design("low_0.8_n1.48_p0.6", "low switch", drawn, (Stage(1.48, 0.6, 2, 1),)),
-        Design("low_0.8_n1.48_p0.3", "low switch", drawn, (Stage(1.48, 0.3, 2, 1),)),
-        Design("low_0.45_n1.48_p0.6", "low switch", short, (Stage(1.48, 0.6, 2, 1),)),
-        Design("low_0.45_n1.48_p0.3", "low switch", short, (Stage(1.48, 0.3, 2, 1),)),
         Design("low_0.45_n2.96_p0.6", "low switch", short, (Stage(2.96, 0.6, 4, 1),)),
         # Y from xb through two inverters, the first one switching low on xb's slow rise
-        Design("xb_0.8_n1.0_p0.3", "xb side", drawn, (Stage(1.0, 0.3, 2, 1), DRAWN_OUTPUT), side="xb"),
         Design("xb_0.45_n1.0_p0.3", "xb side", short, (Stage(1.0, 0.3, 2, 1), DRAWN_OUTPUT), side="xb"),
         Design("xb_0.45_n1.0_p0.3_out2", "xb side", short, (Stage(1.0, 0.3, 2, 1), Stage(1.48, 2.88, 2, 2)), side="xb"),
-        Design("xb_0.45_n1.48_p0.3", "xb side", short, (Stage(1.48, 0.3, 2, 1), DRAWN_OUTPUT), side="xb"),
         # three stages from x, the first one switching low
         Design("x3_0.45_n1.0_p0.3", "x, three stages", short,
                (Stage(1.0, 0.3, 2, 1), Stage(0.5, 1.0, 1, 1), DRAWN_OUTPUT)),
@@ -399,6 +395,13 @@ def least_ratio(result):
     return result.searched[corner][0] / LEVELUP_MHZ[corner], corner
 
 
+def least_estimate(result):
+    """The lowest estimated rate over sg13g2_LevelUp's over the locked corners, and its corner."""
+    ratios = {corner: estimated_rate(result.edges[corner])[0] / 1e6 / LEVELUP_MHZ[corner] for corner in LOCKED}
+    corner = min(ratios, key=ratios.get)
+    return ratios[corner], corner
+
+
 def pick(results, points, limit=sweep.MARGIN_TARGET):
     """The design with the highest least ratio among those that keep the margin and switch everywhere."""
     eligible = [result for result in results.values() if result.margin >= limit and result.switches(points)]
@@ -461,7 +464,8 @@ def report_text(results, points, counts, chosen, stamp, version):
         "The mixed point is the sf_skew header with the thin section turned to `mos_ss`.",
         "",
         "The rate is searched with the toggle bench's own search (`usableshift/benches/toggle.py`, `measure`) on the "
-        "candidate's schematic and the kit's sg13g2_buf_1 schematic, at every locked corner. The ratio is taken "
+        "candidate's schematic and the kit's sg13g2_buf_1 schematic, at " + " and ".join(SEARCHED) + ". The other "
+        "corners are estimated only. The ratio is taken "
         "against sg13g2_LevelUp's rates in `doc/toggle.md` (649, 274, 791, 279 and 274 MHz at tt, ss, ff, ss_skew "
         "and sf_skew). Note that the bench runs our cells extracted, so a schematic rate is an upper bound for the "
         "drawn cell. The estimate beside it is the lower of the duty rule, 0.1 / |skew|, and a swing rule, "
@@ -507,19 +511,24 @@ def report_text(results, points, counts, chosen, stamp, version):
         "## Rates",
         "",
         "Searched rate in MHz, the limit that bound it, and the ratio to sg13g2_LevelUp, with the estimate in MHz "
-        "after the slash.",
+        "after the slash. Where a corner was not searched, the estimate's ratio is given.",
         "",
-        "| Design | " + " | ".join(LOCKED) + " | Least ratio |",
-        "| --- | " + " | ".join("---" for _ in LOCKED) + " | --- |",
+        "| Design | " + " | ".join(LOCKED) + " | Least searched ratio | Least estimated ratio |",
+        "| --- | " + " | ".join("---" for _ in LOCKED) + " | --- | --- |",
     ]
     for result in results.values():
         cells = []
         for corner in LOCKED:
-            rate, limit, _ = result.searched[corner]
             estimate = estimated_rate(result.edges[corner])[0] / 1e6
-            cells.append(f"{rate:.0f} {limit} ({rate / LEVELUP_MHZ[corner]:.2f}) / {estimate:.0f}")
+            if corner in result.searched:
+                rate, limit, _ = result.searched[corner]
+                cells.append(f"{rate:.0f} {limit} ({rate / LEVELUP_MHZ[corner]:.2f}) / {estimate:.0f}")
+            else:
+                cells.append(f"not searched / {estimate:.0f} ({estimate / LEVELUP_MHZ[corner]:.2f})")
         ratio, corner = least_ratio(result)
-        lines.append(f"| {result.design.name} | " + " | ".join(cells) + f" | {ratio:.2f} at {corner} |")
+        guess, where = least_estimate(result)
+        lines.append(f"| {result.design.name} | " + " | ".join(cells) + f" | {ratio:.2f} at {corner} | "
+                     f"{guess:.2f} at {where} |")
 
     ratio, corner = least_ratio(chosen)
     meets = [result.design.name for result in results.values() if least_ratio(result)[0] >= 1]
@@ -535,10 +544,12 @@ def report_text(results, points, counts, chosen, stamp, version):
         f"a worst margin of {chosen.margin:.3f} at {chosen.margin_point} and a worst skew of {skew * 1e12:+.0f} ps at "
         f"{point}.",
         "",
-        ("Designs that reach 1.0 at every locked corner on the schematic: " + ", ".join(meets) + "."
-         if meets else "No design tried reaches 1.0 at every locked corner on the schematic."),
-        ("Designs that also reach the stretch row's 2.0: " + ", ".join(stretch) + "."
-         if stretch else "None reaches the stretch row's 2.0 at every corner."),
+        ("Designs whose searched ratio reaches 1.0 at " + " and ".join(SEARCHED) + ": " + ", ".join(meets) + "."
+         if meets else "No design tried reaches a searched ratio of 1.0 at " + " and ".join(SEARCHED) + "."),
+        ("Designs whose searched ratio also reaches the stretch row's 2.0 there: " + ", ".join(stretch) + "."
+         if stretch else "None reaches the stretch row's 2.0 at both."),
+        "Designs whose estimated ratio reaches 1.0 at every locked corner: "
+        + (", ".join(name for name, one in results.items() if least_estimate(one)[0] >= 1) or "none") + ".",
         "",
         f"At tt the drawn cell searched here gives {results['drawn'].searched['tt'][0]:.0f} MHz against 205 MHz in "
         "`doc/toggle.md` from the extracted cell, so extraction costs the drawn cell about "
@@ -553,7 +564,9 @@ def report_text(results, points, counts, chosen, stamp, version):
         f"| edge transients | {counts['edge_runs']} |",
         f"| toggle search steps | {counts['toggle_runs']} |",
         "",
-        f"The ngspice processes took {counts['core_minutes']:.1f} core-minutes in {counts['minutes']:.1f} minutes.",
+        f"The ngspice processes took {counts['core_minutes']:.1f} core-minutes in {counts['minutes']:.1f} minutes. "
+        "Edge runs whose deck, log and waves were already whole in the run folder are read again rather than "
+        "rerun, and their time is not in this figure.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -571,7 +584,7 @@ def main(argv=None):
             with open(saved, "rb") as handle:
                 results, points, counts, stamp, version = pickle.load(handle)
         else:
-            results, points, counts = study(designs(), LOCKED, sweep.MARGIN_TARGET)
+            results, points, counts = study(designs(), SEARCHED, sweep.MARGIN_TARGET)
             stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%a %b %d %H:%M:%S UTC %Y")
             version = sweep.ngspice_version()
             with open(saved, "wb") as handle:

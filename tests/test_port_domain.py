@@ -1,7 +1,7 @@
-import difflib
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,10 +12,29 @@ from usableshift.port_domain import KIT_LEF, KitPin, read_kit_lef
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "port_domain"
 FIXTURES = Path(__file__).parent / "fixtures" / "port_domain"
+EDITS = {edit["name"]: edit for edit in tomllib.loads((CASES / "edits.toml").read_text())["edit"]}
+EDITED = {}  # the folder that the edited netlists are written to, once a session
+
+
+@pytest.fixture(scope="module", autouse=True)
+def edited_netlists(tmp_path_factory):
+    """Each case of edits.toml as a netlist file: clean.v with its one line changed."""
+    folder = tmp_path_factory.mktemp("port_domain")
+    clean = (CASES / "clean.v").read_text().splitlines()
+    for name, edit in EDITS.items():
+        lines = list(clean)
+        assert lines[edit["line"] - 1] == edit["old"], f"edits.toml: case {name} no longer matches line {edit['line']} of clean.v"
+        lines[edit["line"] - 1:edit["line"]] = edit["new"].split("\n") if edit["new"] else []
+        (folder / name).write_text("\n".join(lines) + "\n")
+    EDITED["folder"] = folder
+
+
+def case(name):
+    return EDITED["folder"] / name if name in EDITS else CASES / name
 
 
 def run(capsys, netlist, domains="clean.toml", *options):
-    code = port_domain.main(["--netlist", str(CASES / netlist), "--domains", str(CASES / domains), *options])
+    code = port_domain.main(["--netlist", str(case(netlist)), "--domains", str(CASES / domains), *options])
     captured = capsys.readouterr()
     return code, captured.out.splitlines(), captured.err
 
@@ -25,13 +44,13 @@ def problems(lines):
 
 
 def line_of(name, text):
-    found = [number for number, line in enumerate((CASES / name).read_text().splitlines(), 1) if text in line]
+    found = [number for number, line in enumerate(case(name).read_text().splitlines(), 1) if text in line]
     assert len(found) == 1, (name, text, found)
     return found[0]
 
 
 def last_line(name):
-    return len((CASES / name).read_text().splitlines())
+    return len(case(name).read_text().splitlines())
 
 
 # CLEAN BLOCKS
@@ -142,26 +161,23 @@ BROKEN = {
 }
 
 
-@pytest.mark.parametrize("case", BROKEN)
-def test_each_rule_just_broken_fails(capsys, case):
-    code, lines, error = run(capsys, case)
+@pytest.mark.parametrize("name", BROKEN)
+def test_each_rule_just_broken_fails(capsys, name):
+    code, lines, error = run(capsys, name)
     assert code == 1, lines
     assert error == ""
     marks = {"out_buf1": " out_buf1 (", "up0": " up0 (", "constant": "1'b1"}
-    expected = [problem.format(**{name: line_of(case, mark) for name, mark in marks.items() if f"{{{name}}}" in problem})
-                for problem in BROKEN[case]]
+    expected = [problem.format(**{mark_name: line_of(name, mark) for mark_name, mark in marks.items() if f"{{{mark_name}}}" in problem})
+                for problem in BROKEN[name]]
     assert problems(lines) == expected
     assert lines[-1] == f"port-domain: FAILED ({len(expected)} problem{'' if len(expected) == 1 else 's'})"
 
 
-@pytest.mark.parametrize("case", [*BROKEN, "unclosed_instance.v", "no_endmodule.v", "undeclared_net.v", "bus_width.v"])
-def test_each_case_is_one_line_away_from_the_clean_block(case):
-    clean = (CASES / "clean.v").read_text().splitlines()
-    changed = (CASES / case).read_text().splitlines()
-    edits = [code for code in difflib.SequenceMatcher(None, clean, changed, autojunk=False).get_opcodes() if code[0] != "equal"]
-    assert len(edits) == 1, edits
-    _, first, last, new_first, new_last = edits[0]
-    assert max(last - first, new_last - new_first) == 1, edits
+def test_each_edit_changes_one_line_of_the_clean_block():
+    assert set(BROKEN) | {"unclosed_instance.v", "no_endmodule.v", "undeclared_net.v", "bus_width.v"} <= set(EDITS)
+    for name, edit in EDITS.items():
+        assert edit["new"].count("\n") <= 1, name
+        assert not (CASES / name).exists(), f"{name} is both an edit and a file"
 
 
 def test_the_failing_port_line_shows_what_it_meets(capsys):
@@ -202,11 +218,11 @@ def test_a_high_name_that_is_no_port_fails(capsys):
 
 def test_every_problem_is_listed_in_both_orders_of_two_instances(capsys):
     found = {}
-    for case in ("order_ab.v", "order_ba.v"):
-        code, lines, _ = run(capsys, case)
+    for name in ("order_ab.v", "order_ba.v"):
+        code, lines, _ = run(capsys, name)
         assert code == 1
         assert lines[-1] == "port-domain: FAILED (2 problems)"
-        found[case] = problems(lines)
+        found[name] = problems(lines)
     assert line_of("order_ab.v", " iso1 (") < line_of("order_ab.v", " out_buf1 (")
     assert line_of("order_ba.v", " iso1 (") > line_of("order_ba.v", " out_buf1 (")
     assert sorted(found["order_ab.v"]) == sorted(found["order_ba.v"]) == [
@@ -240,9 +256,9 @@ NETLIST_ERRORS = [
 ]
 
 
-@pytest.mark.parametrize("case, line, text, other", NETLIST_ERRORS, ids=[case for case, *_ in NETLIST_ERRORS])
-def test_garbled_netlist_fails_naming_the_file_and_line(capsys, case, line, text, other):
-    path = CASES / case
+@pytest.mark.parametrize("name, line, text, other", NETLIST_ERRORS, ids=[name for name, *_ in NETLIST_ERRORS])
+def test_garbled_netlist_fails_naming_the_file_and_line(capsys, name, line, text, other):
+    path = case(name)
     expect_error(capsys, ["--netlist", str(path), "--domains", str(CASES / "clean.toml")],
                  path, line(), text.format(other()))
 
@@ -260,9 +276,9 @@ DOMAINS_ERRORS = [
 ]
 
 
-@pytest.mark.parametrize("case, line, text", DOMAINS_ERRORS, ids=[case for case, *_ in DOMAINS_ERRORS])
-def test_garbled_domains_file_fails_naming_the_file_and_line(capsys, case, line, text):
-    path = CASES / case
+@pytest.mark.parametrize("name, line, text", DOMAINS_ERRORS, ids=[name for name, *_ in DOMAINS_ERRORS])
+def test_garbled_domains_file_fails_naming_the_file_and_line(capsys, name, line, text):
+    path = CASES / name
     expect_error(capsys, ["--netlist", str(CASES / "clean.v"), "--domains", str(path)], path, line, text)
 
 
@@ -299,9 +315,9 @@ def test_kit_pins_come_from_the_kit_lef():
 
 # COMMAND
 
-@pytest.mark.parametrize("case, code", [("clean.v", 0), ("kit_on_high_port.v", 1), ("nothing.v", 2)])
-def test_command_exit_codes_and_no_files_written(tmp_path, case, code):
-    done = subprocess.run([sys.executable, "-m", "usableshift.port_domain", "--netlist", str(CASES / case),
+@pytest.mark.parametrize("name, code", [("clean.v", 0), ("kit_on_high_port.v", 1), ("nothing.v", 2)])
+def test_command_exit_codes_and_no_files_written(tmp_path, name, code):
+    done = subprocess.run([sys.executable, "-m", "usableshift.port_domain", "--netlist", str(case(name)),
                            "--domains", str(CASES / "clean.toml")],
                           cwd=tmp_path, env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=60)
     assert done.returncode == code, done.stdout + done.stderr

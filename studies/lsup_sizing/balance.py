@@ -320,6 +320,8 @@ def designs():
         Design("low_0.45_n2.96_p0.6", "low switch", short, (Stage(2.96, 0.6, 4, 1),)),
         # Y from xb through two inverters, the first one switching low on xb's slow rise
         Design("xb_0.45_n1.0_p0.3", "xb side", short, (Stage(1.0, 0.3, 2, 1), DRAWN_OUTPUT), side="xb"),
+        Design("xb_0.8_n1.0_p0.3", "xb side", drawn, (Stage(1.0, 0.3, 2, 1), DRAWN_OUTPUT), side="xb",
+               pulldown=sweep.Pulldown(1.8, 2)),
         Design("xb_0.45_n1.0_p0.3_out2", "xb side", short, (Stage(1.0, 0.3, 2, 1), Stage(1.48, 2.88, 2, 2)), side="xb"),
         # three stages from x, the first one switching low
         Design("x3_0.45_n1.0_p0.3", "x, three stages", short,

@@ -15,6 +15,7 @@ CASES = Path(__file__).parent / "cases" / "toggle"
 GOOD_LOG = CASES / "us_lsup_x1_tt.out"
 RUN = CASES / "run"
 LIMITS = CASES / "limits.toml"
+BEFORE = CASES / "rates_before.csv"
 
 
 def kit_root():
@@ -304,7 +305,8 @@ def test_report_of_a_run():
     corners, specs = toggle_report.corners_and_specs(LIMITS)
     assert corners == ["tt", "ss"]
     assert [spec.name for spec in specs] == ["lsup_toggle", "lsdn_toggle", "isolo_toggle", "lsup_toggle_stretch"]
-    text = toggle_report.document(toggle_report.collect(RUN, corners, specs), corners, specs)
+    before = toggle_report.read_saved(BEFORE, corners)
+    text = toggle_report.document(toggle_report.collect(RUN, corners, specs), corners, specs, before)
     assert text.startswith("# Toggle rate\n\nThis file is written by `usableshift/benches/toggle_report.py`")
     assert "| us_lsup_x1 | ss | 130 | duty | sg13g2_LevelUp | 270 | duty | 0.481 | at least 1 |" in text
     assert "| us_lsup_x1 | 130 | ss |" in text
@@ -315,6 +317,52 @@ def test_report_of_a_run():
     assert "isolo_toggle |" not in text.split("## Misses")[1]
     assert "No pass at the 1 MHz floor: us_lsdn_x1 at ss." in text
     assert "| all | 122 | 1.30 |" in text
+    assert "come from a made-up run for the report's tests, saved in" in text
+    assert "| us_lsup_x1 | tt | 150 | 0.250 | 200 | 0.333 | at least 1 |" in text
+    assert "| us_lsup_x1 | ss | 90 | 0.333 | 130 | 0.481 | at least 1 |" in text
+    assert "| us_lsdn_x1 | ss | 0 | 0.000 | 0 | 0.000 | at least 1 |" in text
+
+
+def test_report_fails_without_saved_rates():
+    corners, specs = toggle_report.corners_and_specs(LIMITS)
+    with pytest.raises(SimulationError, match=r"no saved rates from before the redraw"):
+        toggle_report.document(toggle_report.collect(RUN, corners, specs), corners, specs)
+
+
+def test_saved_rates_read_back(tmp_path):
+    corners, specs = toggle_report.corners_and_specs(LIMITS)
+    results = toggle_report.collect(RUN, corners, specs)
+    saved = tmp_path / "saved.csv"
+    saved.write_text(toggle_report.saved_text(results, corners, "run X"))
+    again, run = toggle_report.read_saved(saved, corners)
+    assert run == "run X"
+    assert {corner: {cell: row.mhz for cell, row in rows.items()} for corner, rows in again.items()} == \
+        {corner: {cell: row.mhz for cell, row in rows.items()} for corner, rows in results.items()}
+    assert "tt,us_lsup_x1,sg13g2_LevelUp,200,600,0.333333,duty,extracted,11,0.7" in saved.read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(toggle_report.SAVED_MARK, "# rates "), r"rates_before.csv:1: the first line does not name the run"),
+    (lambda text: text.replace("a made-up run for the report's tests", " "), r"rates_before.csv:1: the run is not named"),
+    (lambda text: text.replace("kit_mhz,", "kit,"), r"rates_before.csv:2: the columns are not"),
+    (lambda text: text.replace("ss,us_lsup_x1,sg13g2_LevelUp,90,", "ss,us_lsup_x1,sg13g2_LevelUp,9O,"), r"rates_before.csv:9: garbled row"),
+    (lambda text: text.replace("ss,us_lsup_x1,", "ff,us_lsup_x1,"), r"rates_before.csv:9: a row of corner ff, which"),
+    (lambda text: text.replace(",schematic of sg13g2_io.spi,11,0.6", ",11,0.6"), r"rates_before.csv:12: 9 fields, expected 10"),
+    (lambda text: text.replace("tt,us_lsdn_x1,", "tt,us_lsup_x1,"), r"rates_before.csv:4: second row of us_lsup_x1 at tt"),
+    (lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("ss,")), r"rates_before.csv: no rows of ss"),
+])
+def test_garbled_saved_rates_fail(tmp_path, change, message):
+    saved = edited(tmp_path, change, BEFORE)
+    with pytest.raises(SimulationError, match=message):
+        toggle_report.read_saved(saved, ["tt", "ss"])
+
+
+def test_saved_rates_without_a_cell_fail(tmp_path):
+    corners, specs = toggle_report.corners_and_specs(LIMITS)
+    saved = edited(tmp_path, lambda text: text.replace("ss,us_isolo_x1,", "ss,us_isolo_x2,"), BEFORE)
+    with pytest.raises(SimulationError, match=r"have no row of us_isolo_x1 at ss"):
+        toggle_report.document(toggle_report.collect(RUN, corners, specs), corners, specs,
+                               toggle_report.read_saved(saved, corners))
 
 
 def copied_run(tmp_path):

@@ -12,8 +12,10 @@ from usableshift.ngspice import SimulationError, fill
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "toggle" / "toggle.md.in"
+BEFORE = ROOT / "benches" / "toggle" / "rates_before_redraw.csv"
 COLUMNS = ["corner", "cell", "kit", "mhz", "kit_mhz", "ratio", "limit", "netlist", "runs", "core_minutes"]
 RATIO_TOLERANCE = 1e-5  # both files print six digits
+SAVED_MARK = "# rates of the toggle bench, saved by usableshift/benches/toggle_report.py --save from "
 
 
 class ReportError(SimulationError):
@@ -68,18 +70,12 @@ def corners_and_specs(limits):
     return corners, sorted(specs, key=lambda spec: spec.stretch)
 
 
-def read_rows(path, corner):
-    """{cell: Row} of one corner's toggle.csv."""
-    path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except FileNotFoundError:
-        raise ReportError(f"{path}: no results of the toggle bench at {corner}") from None
+def parse_rows(path, lines, first):
+    """Each Row of the csv lines below the column line, which is line `first` of path."""
     reader = csv.reader(lines)
     if next(reader, None) != COLUMNS:
-        raise ReportError(f"{path}:1: the columns are not {','.join(COLUMNS)}")
-    rows = {}
-    for number, words in enumerate(reader, 2):
+        raise ReportError(f"{path}:{first}: the columns are not {','.join(COLUMNS)}")
+    for number, words in enumerate(reader, first + 1):
         if not words:
             continue
         if len(words) != len(COLUMNS):
@@ -90,16 +86,65 @@ def read_rows(path, corner):
                       int(found["runs"]), float(found["core_minutes"]), number)
         except ValueError:
             raise ReportError(f"{path}:{number}: garbled row {','.join(words)[:120]!r}") from None
-        if row.corner != corner:
-            raise ReportError(f"{path}:{number}: a row of corner {row.corner} in the folder of {corner}")
         if not math.isfinite(row.mhz) or row.mhz < 0:
             raise ReportError(f"{path}:{number}: {row.cell} has the rate {found['mhz']}")
         if row.limit not in ("swing", "duty", "swing+duty"):
             raise ReportError(f"{path}:{number}: {row.cell} is bound by {row.limit!r}")
+        yield row
+
+
+def read_rows(path, corner):
+    """{cell: Row} of one corner's toggle.csv."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no results of the toggle bench at {corner}") from None
+    rows = {}
+    for row in parse_rows(path, lines, 1):
+        if row.corner != corner:
+            raise ReportError(f"{path}:{row.line}: a row of corner {row.corner} in the folder of {corner}")
         if row.cell in rows:
-            raise ReportError(f"{path}:{number}: second row of {row.cell}")
+            raise ReportError(f"{path}:{row.line}: second row of {row.cell}")
         rows[row.cell] = row
     return rows
+
+
+def read_saved(path, corners):
+    """{corner: {cell: Row}} of a file that --save wrote, and the run named on its first line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no saved rates") from None
+    if not lines[0].startswith(SAVED_MARK):
+        raise ReportError(f"{path}:1: the first line does not name the run ({SAVED_MARK}...)")
+    run = lines[0].removeprefix(SAVED_MARK).strip()
+    if not run:
+        raise ReportError(f"{path}:1: the run is not named")
+    saved = {corner: {} for corner in corners}
+    for row in parse_rows(path, lines[1:], 2):
+        if row.corner not in saved:
+            raise ReportError(f"{path}:{row.line}: a row of corner {row.corner}, which the limits do not name")
+        if row.cell in saved[row.corner]:
+            raise ReportError(f"{path}:{row.line}: second row of {row.cell} at {row.corner}")
+        saved[row.corner][row.cell] = row
+    for corner, rows in saved.items():
+        if not rows:
+            raise ReportError(f"{path}: no rows of {corner}")
+    return saved, run
+
+
+def saved_text(results, corners, run):
+    lines = [f"{SAVED_MARK}{run}", ",".join(COLUMNS)]
+    for corner in corners:
+        for row in results[corner].values():
+            kit = results[corner].get(row.kit)
+            kit_mhz = f"{kit.mhz:g}" if kit else ""
+            share = f"{ratio(results[corner], row.cell):.6g}" if kit else ""
+            lines.append(",".join([corner, row.cell, row.kit, f"{row.mhz:g}", kit_mhz, share, row.limit, row.netlist,
+                                   str(row.runs), f"{row.core_minutes:g}"]))
+    return "\n".join(lines) + "\n"
 
 
 def read_values(path, names):
@@ -167,7 +212,23 @@ def mhz(value):
     return f"{value:.0f}" if value >= 100 else f"{value:.3g}"
 
 
-def document(results, corners, specs):
+def before_and_after(before, run, results, corners, specs):
+    lines = ["| Cell | Corner | Before (MHz) | Before ratio | After (MHz) | After ratio | Limit |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for spec in specs:
+        if spec.stretch:
+            continue
+        for corner in corners:
+            old = before[corner].get(spec.cell)
+            if old is None:
+                raise ReportError(f"the saved rates of {run} have no row of {spec.cell} at {corner}")
+            lines.append(f"| {spec.cell} | {corner} | {mhz(old.mhz)} | {ratio(before[corner], spec.cell):.3f} | "
+                         f"{mhz(results[corner][spec.cell].mhz)} | {ratio(results[corner], spec.cell):.3f} | "
+                         f"at least {spec.least:g} |")
+    return "\n".join(lines)
+
+
+def document(results, corners, specs, before=None):
     binding = [spec for spec in specs if not spec.stretch]
     cells = [spec.cell for spec in binding]
     first = results[corners[0]]
@@ -217,7 +278,12 @@ def document(results, corners, specs):
     lines.append(f"| all | {runs} | {minutes:.2f} |")
     budget_table = "\n".join(lines)
 
-    return fill(TEMPLATE, {"rates": rate_table, "lowest": worst_table, "misses": miss_table, "budget": budget_table,
+    if before is None:
+        raise ReportError("no saved rates from before the redraw to compare with")
+    saved, run = before
+    history = before_and_after(saved, run, results, corners, specs)
+
+    return fill(TEMPLATE, {"rates": rate_table, "history": history, "before_run": run, "lowest": worst_table, "misses": miss_table, "budget": budget_table,
                            "floor": f"{toggle.FLOOR_HZ / 1e6:g}", "ceiling": f"{toggle.CEILING_HZ / 1e9:g}",
                            "points": toggle.POINTS, "steps": toggle.STEPS, "grid": toggle.GRID,
                            "settle": toggle.SETTLE, "judged": toggle.JUDGED,
@@ -230,10 +296,20 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=Path("build/signoff/toggle"), help="the signoff run's --out folder")
     parser.add_argument("--limits", type=Path, default=Path("signoff/central.limits.toml"))
     parser.add_argument("--out", type=Path, default=Path("doc/toggle.md"))
+    parser.add_argument("--before", type=Path, default=BEFORE,
+                        help="rates saved from the run before the up-shifters were redrawn")
+    parser.add_argument("--save", type=Path, help="save the run's rates to this file instead of writing the report")
+    parser.add_argument("--name", help="with --save, the run's name for the file's first line")
     arguments = parser.parse_args(argv)
     try:
         corners, specs = corners_and_specs(arguments.limits)
-        text = document(collect(arguments.run, corners, specs), corners, specs)
+        results = collect(arguments.run, corners, specs)
+        if arguments.save:
+            if not arguments.name:
+                raise ReportError("--save needs --name, the run that the rates come from")
+            write_text(arguments.save, saved_text(results, corners, arguments.name))
+            return 0
+        text = document(results, corners, specs, read_saved(arguments.before, corners))
     except SimulationError as error:
         print(f"toggle_report: error: {error}", file=sys.stderr)
         return 1

@@ -4,11 +4,11 @@
 XMN3 an A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 XMP3 an A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 * pull-downs
-XMN1 x A VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2
-XMN2 xb an VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2
+XMN1 x A VSS VSS sg13_hv_nmos w=5.4u l=0.45u ng=3
+XMN2 xb an VSS VSS sg13_hv_nmos w=5.4u l=0.45u ng=3
 * cross-coupled loads
-XMP1 x xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.8u ng=1
-XMP2 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.8u ng=1
+XMP1 x xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMP2 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
 * enable inverter
 XMN5 enb EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMP5 enb EN VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1

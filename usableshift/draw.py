@@ -179,6 +179,15 @@ class Row:
         return self.gate(index - 1)[1] + rules.contact_gate_space
 
 
+def rows_up(bottom, sizes):
+    """Consecutive (y0, y1) rows of the given sizes, from `bottom` upwards."""
+    rows = []
+    for size in sizes:
+        rows.append((bottom, bottom + size))
+        bottom += size
+    return rows
+
+
 def thick_oxide(frame, activ_boxes, template):
     """ThickGateOx over thick devices: TGO.a past Activ, TGO.c past the gate ends."""
     thick = template.thick

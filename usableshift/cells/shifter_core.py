@@ -1,15 +1,27 @@
 from dataclasses import dataclass
 
-from usableshift.draw import (Row, boundary, contact_rows, diffusion_contacts, gate_contact, inverter_straps,
-                              nwell_tie, pin, rails, substrate_ties, thin_rows, thin_wells, via1_stack)
+from usableshift.draw import (LayoutError, Row, boundary, contact_rows, diffusion_contacts, gate_contact,
+                              inverter_straps, nwell_tie, pin, rails, substrate_ties, thin_rows, thin_wells,
+                              via1_stack)
 
 THIN_LEFT = 240
 THIN_NMOS_WIDTH = 550
 THIN_PMOS_WIDTH = 840
-PULLDOWN_FINGER = 1800      # two fingers for each pull-down
+PULLDOWN_FINGERS = 3
+PULLDOWN_FINGER = 1800
 LOAD_WIDTH = 300
-LOAD_LENGTH = 800
+LOAD_LENGTH = 450
 VDDH_NWELL_BOTTOM = 900     # two shifters mirrored about a VSS rail keep NW.b1
+
+
+@dataclass
+class Front:
+    """Wire tracks and edges of the input side, in lower-row coordinates."""
+    x_wire: tuple
+    xb_wire: tuple
+    pulldown_y: tuple
+    x_start: int
+    nwell_left: int
 
 
 @dataclass
@@ -39,12 +51,8 @@ def centred_contact(x0, x1, template):
     return left - left % template.grid
 
 
-def draw(canvas, source_height):
-    """Input inverter, guard ring, pull-downs, VDDH tie and pin, and the cross-coupled loads.
-
-    MP2 stands on a VDDH source column of `source_height` at the left end of
-    the output stage, which the caller extends into its own output PMOS.
-    """
+def draw_front(canvas):
+    """Rails, ties, input inverter, guard ring and pull-downs, up to the VDDH NWell."""
     template = canvas.template
     rules = template.rules
     thick = template.thick
@@ -55,7 +63,6 @@ def draw(canvas, source_height):
     tgo = "ThickGateOx.drawing"
     activ = "Activ.drawing"
     cont = rules.contact_size
-    enclosure = rules.activ_contact_enclosure
     space = rules.metal1_space
     endcap = rules.metal1_endcap
     height = canvas.height
@@ -118,10 +125,11 @@ def draw(canvas, source_height):
         canvas.box(m1, guard_contact, y0, guard_contact + cont, y1)
 
     # PULL-DOWNS
-    # MN1 (gate A) in the lower row, MN2 (gate AN) mirrored above it:
-    # VSS | g | drain | g | VSS, gates joined and contacted beyond the drain end.
+    # MN1 (gate A) in the lower row, MN2 (gate AN) mirrored above it. The
+    # columns alternate VSS and drain from the left, and the gates are joined
+    # beyond the drain ends and contacted on the first one.
     tgo_n_left = guard[1] + thick.tgo_thin_activ_space
-    pulldown = Row(tgo_n_left + thick.tgo_activ_enclosure, 2, template,
+    pulldown = Row(tgo_n_left + thick.tgo_activ_enclosure, PULLDOWN_FINGERS, template,
                    gate_length=rules.hv_nmos_length)
     # ThickGateOx keeps tgo_side_margin from the top and bottom edges as well,
     # so that a shifter mirrored above or below clears TGO.e
@@ -133,17 +141,18 @@ def draw(canvas, source_height):
     head_contact = centred(*head_gate)
     for frame in (lower, upper):
         frame.box(activ, pulldown.x0, pulldown_y[0], pulldown.x1, pulldown_y[1])
-        for index in range(2):
+        for index in range(PULLDOWN_FINGERS):
             g0, g1 = pulldown.gate(index)
             frame.box(poly, g0, pulldown_y[0] - rules.poly_endcap, g1, bar[1])
-        frame.box(poly, head_gate[0], bar[0], pulldown.gate(1)[1], bar[1])
+        frame.box(poly, head_gate[0], bar[0], pulldown.gate(PULLDOWN_FINGERS - 1)[1], bar[1])
         frame.box(poly, head_gate[0], bar[0], head_gate[1], a_wire[1] + rules.poly_contact_enclosure)
         gate_contact(frame, head_contact, a_wire[0], template)
-        for column in (0, 2):
+        for column in range(0, PULLDOWN_FINGERS + 1, 2):
             strap = diffusion_contacts(frame, pulldown.contact_x(column), *pulldown_y, template)
             frame.box(m1, strap[0], 0, strap[2], strap[3])
-        drain = diffusion_contacts(frame, pulldown.contact_x(1), *pulldown_y, template)
-        frame.box(m1, drain[0], drain[1], drain[2], x_wire[1])
+        for column in range(1, PULLDOWN_FINGERS + 1, 2):
+            drain = diffusion_contacts(frame, pulldown.contact_x(column), *pulldown_y, template)
+            frame.box(m1, drain[0], drain[1], drain[2], x_wire[1])
         frame.box(m1, head_contact - endcap, a_wire[0], head_contact + cont + endcap, a_wire[1])
     canvas.box(tgo, tgo_n_left, pulldown_y[0] - reach, pulldown.x1 + thick.tgo_activ_enclosure,
                height - pulldown_y[0] + reach)
@@ -151,9 +160,39 @@ def draw(canvas, source_height):
     lower.box(m1, a_contact - endcap, a_wire[0], head_contact + cont, a_wire[1])
     upper.box(m1, an_nmos[0], a_wire[0], head_contact + cont, a_wire[1])
 
+    return Front(x_wire=x_wire, xb_wire=xb_wire, pulldown_y=pulldown_y, x_start=pulldown.contact_x(1),
+                 nwell_left=pulldown.x1 + rules.nwell_thick_nplus_space)
+
+
+def draw(canvas, source_height):
+    """The input side with a VDDH tie column and pin, and the cross-coupled loads beside it.
+
+    MP2 stands on a VDDH source column of `source_height` at the left end of
+    the output stage, which the caller extends into its own output PMOS.
+    """
+    template = canvas.template
+    rules = template.rules
+    thick = template.thick
+    lower = canvas.half(upper=False)
+    m1 = "Metal1.drawing"
+    poly = "GatPoly.drawing"
+    activ = "Activ.drawing"
+    cont = rules.contact_size
+    enclosure = rules.activ_contact_enclosure
+    space = rules.metal1_space
+    endcap = rules.metal1_endcap
+    reach = max(thick.tgo_activ_enclosure, thick.tgo_gate_enclosure)
+
+    def centred(x0, x1):
+        return centred_contact(x0, x1, template)
+
+    front = draw_front(canvas)
+    x_wire = front.x_wire
+    xb_wire = front.xb_wire
+
     # VDDH NWELL TIE AND PIN
     # The tie sits outside the ThickGateOx under the Metal2 bar.
-    nwell_left = pulldown.x1 + rules.nwell_thick_nplus_space
+    nwell_left = front.nwell_left
     tie_margin = template.thin.nwell_side_overhang
     tie = (nwell_left + tie_margin, nwell_left + tie_margin + template.vddh_pin.width)
     tie_y = (VDDH_NWELL_BOTTOM + tie_margin, x_wire[0] - space - endcap - enclosure + 10)
@@ -204,12 +243,119 @@ def draw(canvas, source_height):
     lower.box(m1, source[0], min(vddh_wire[0], source[1]), source[2], source[3])
 
     # WIRES
-    x_start = pulldown.contact_x(1)
+    x_start = front.x_start
     lower.box(m1, x_start, x_wire[0], head2[0] + rules.poly_contact_enclosure + cont + endcap, x_wire[1])
     lower.box(m1, x_start, xb_wire[0], load2_contact + cont + endcap, xb_wire[1])
     lower.box(m1, tie[0], vddh_wire[0], source[2], vddh_wire[1])
 
-    return Core(x_wire=x_wire, xb_wire=xb_wire, vddh_wire=vddh_wire, pulldown_y=pulldown_y,
+    return Core(x_wire=x_wire, xb_wire=xb_wire, vddh_wire=vddh_wire, pulldown_y=front.pulldown_y,
                 x_start=x_start, nwell_left=nwell_left, tie=tie, tie_y=tie_y, tgo_left=tgo_h_left,
                 load1=load1, load2=load2, load2_gate=load2_gate, load2_top=load2_top, lane2=lane2,
                 head2=head2, source_y=source_y, source=source)
+
+
+@dataclass
+class Columns:
+    """Places of the column loads that an output stage connects to, in cell coordinates."""
+    x_wire: tuple
+    xb_wire: tuple
+    xb_head: tuple
+    zone_left: int
+    bus_top: int
+    bus_strap: tuple
+    lane1: tuple
+    strip: tuple
+    strip_top: int
+    vddh_upper: tuple
+
+
+def draw_column_loads(canvas, front, bus_contact_bottom, bus_right, strip_bottom):
+    """MP2 and MP1 as columns standing on a VDDH row, with an NWell tie strip and the VDDH pin.
+
+    The VDDH row is the top diffusion row of the caller's output PMOS, which
+    reaches from the zone's left edge to `bus_right` and tops out where MP1's
+    gate leaves poly space. MP2's gate lies under the VDD rail with its drain on
+    the XB wire, and MP1's drain is on the X wire. The tie strip starts at
+    `strip_bottom` and runs under the VDD rail, so that it carries VDDH to the
+    upper row as well.
+    """
+    template = canvas.template
+    rules = template.rules
+    thick = template.thick
+    lower = canvas.half(upper=False)
+    m1 = "Metal1.drawing"
+    poly = "GatPoly.drawing"
+    activ = "Activ.drawing"
+    cont = rules.contact_size
+    enclosure = rules.activ_contact_enclosure
+    space = rules.metal1_space
+    endcap = rules.metal1_endcap
+    gap = rules.contact_gate_space
+    rail_bottom = canvas.height // 2 - template.cell.rail_width // 2
+    x_wire = front.x_wire
+    xb_wire = front.xb_wire
+
+    # COLUMNS
+    # MP2 first, then MP1 one gate end cap and poly space further on
+    zone_left = front.nwell_left + thick.thick_pmos_nwell_enclosure
+    mp2 = (zone_left, zone_left + LOAD_WIDTH)
+    mp1 = (mp2[1] + rules.poly_endcap + rules.poly_activ_space,
+           mp2[1] + rules.poly_endcap + rules.poly_activ_space + LOAD_WIDTH)
+    bus_contact = (bus_contact_bottom, bus_contact_bottom + cont)
+    mp1_gate = (bus_contact[1] + gap, bus_contact[1] + gap + LOAD_LENGTH)
+    mp1_drain = (mp1_gate[1] + gap, mp1_gate[1] + gap + cont)
+    if mp1_drain[0] > x_wire[1] or mp1_drain[1] > rail_bottom - space:
+        raise LayoutError(f"{canvas.name}: MP1's drain contact at {mp1_drain} nm misses the X wire "
+                          f"{x_wire} nm or comes too near the VDD rail")
+    mp2_gate = (xb_wire[0] - gap - LOAD_LENGTH, xb_wire[0] - gap)
+    bus_top = mp1_gate[0] - rules.poly_activ_space
+    lower.box(activ, mp2[0], bus_contact[0] - enclosure, mp2[1], xb_wire[1] + enclosure)
+    lower.box(activ, mp1[0], bus_contact[0] - enclosure, mp1[1], mp1_drain[1] + enclosure)
+    mp2_contact = centred_contact(*mp2, template)
+    mp1_contact = centred_contact(*mp1, template)
+    for left in (mp2_contact, mp1_contact):
+        lower.box("Cont.drawing", left, bus_contact[0], left + cont, bus_contact[1])
+
+    # GATES
+    # MP2's gate turns down to a head on the X wire, MP1's runs up lane 1 to
+    # a head on the XB wire.
+    lane2 = (mp2[0] - rules.poly_activ_space - rules.poly_width, mp2[0] - rules.poly_activ_space)
+    head2 = gate_contact(lower, mp2[0] - rules.poly_contact_activ_space - cont, x_wire[0], template)
+    lower.box(poly, lane2[0], head2[1], lane2[1], mp2_gate[1])
+    lower.box(poly, lane2[0], mp2_gate[0], mp2[1] + rules.poly_endcap, mp2_gate[1])
+
+    lane1 = (mp1[1] + rules.poly_activ_space, mp1[1] + rules.poly_activ_space + rules.poly_width)
+    lower.box(poly, mp1[0] - rules.poly_endcap, mp1_gate[0], lane1[1], mp1_gate[1])
+    xb_head = gate_contact(lower, lane1[1] - rules.poly_contact_enclosure - cont, xb_wire[0], template)
+    lower.box(poly, lane1[0], mp1_gate[0], lane1[1], xb_head[3])
+
+    # DRAINS
+    lower.box("Cont.drawing", mp2_contact, xb_wire[0], mp2_contact + cont, xb_wire[1])
+    lower.box("Cont.drawing", mp1_contact, mp1_drain[0], mp1_contact + cont, mp1_drain[1])
+    lower.box(m1, mp1_contact - endcap, mp1_drain[0], mp1_contact + cont + endcap, mp1_drain[1])
+    lower.box(m1, front.x_start, x_wire[0], mp1_contact + cont + endcap, x_wire[1])
+    lower.box(m1, front.x_start, xb_wire[0], xb_head[2] - rules.poly_contact_enclosure + endcap, xb_wire[1])
+
+    # NWELL TIE STRIP AND VDDH PIN
+    # The strip keeps pSD's enclosure of MP1's gate plus pSD.d1 from MP1.
+    strip_left = max(mp1[1] + rules.psd_thick_gate_space + rules.psd_nwell_nplus_space,
+                     lane1[1] + rules.poly_activ_space)
+    strip = (strip_left, strip_left + template.vddh_pin.width)
+    strip_contact = centred_contact(*strip, template)
+    low_contact = strip_bottom + enclosure
+    high_contact = xb_wire[1] + space + endcap
+    strip_top = high_contact + cont + enclosure
+    lower.box(activ, strip[0], strip_bottom, strip[1], strip_top)
+    for bottom in (low_contact, high_contact):
+        lower.box("Cont.drawing", strip_contact, bottom, strip_contact + cont, bottom + cont)
+    vddh_upper = lower.box(m1, strip_contact, high_contact - endcap, strip_contact + cont,
+                           high_contact + cont + endcap)
+
+    bus_strap = lower.box(m1, mp2_contact - endcap, bus_contact[0], strip[1], bus_contact[1])
+    pad_top = low_contact + cont + endcap
+    lower.box(m1, strip[0], bus_contact[0], strip[1], pad_top)
+    via1_stack(lower, strip[0], bus_contact[0], strip[1], pad_top, template)
+    pin(canvas, "VDDH", "Metal2", (strip[0], template.vddh_pin.bottom, strip[1], template.vddh_pin.top))
+
+    return Columns(x_wire=x_wire, xb_wire=xb_wire, xb_head=xb_head, zone_left=zone_left, bus_top=bus_top,
+                   bus_strap=bus_strap, lane1=lane1, strip=strip, strip_top=strip_top, vddh_upper=vddh_upper)

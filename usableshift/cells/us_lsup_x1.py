@@ -1,12 +1,13 @@
 from usableshift.cells import shifter_core
-from usableshift.draw import Canvas, diffusion_contacts, gate_contact, pin
+from usableshift.draw import Canvas, LayoutError, diffusion_contact_row, gate_contact, pin, rows_up
 
 NAME = "us_lsup_x1"
 WIDTH_SITES = 24
 
 OUTPUT_PMOS_WIDTH = 1440
-OUTPUT_PMOS_SOURCE = 400    # wider than a contact needs, so that MP2 clears the gate
 OUTPUT_NMOS_FINGER = 370    # two fingers
+FIRST_PMOS_WIDTH = 300
+FIRST_NMOS_FINGER = 500     # two fingers
 
 
 def build(template):
@@ -14,73 +15,133 @@ def build(template):
     thick = template.thick
     canvas = Canvas(NAME, WIDTH_SITES * template.site.width, template)
     lower = canvas.half(upper=False)
+    upper = canvas.half(upper=True)
     m1 = "Metal1.drawing"
     poly = "GatPoly.drawing"
     activ = "Activ.drawing"
     cont = rules.contact_size
     enclosure = rules.activ_contact_enclosure
+    gap = rules.contact_gate_space
     space = rules.metal1_space
     endcap = rules.metal1_endcap
+    height = canvas.height
+    pin_half = template.pins.min_width // 2
+    x_grid = template.pins.x_grid
+    contact_end = enclosure + cont + gap
+
+    front = shifter_core.draw_front(canvas)
+
+    # OUTPUT PMOS
+    # One horizontal gate, Y | YB | VDDH from the bottom. Its VDDH row carries
+    # MP2 and MP1.
+    zone_left = front.nwell_left + thick.thick_pmos_nwell_enclosure
+    output = (zone_left, zone_left + OUTPUT_PMOS_WIDTH)
+    output_bottom = shifter_core.VDDH_NWELL_BOTTOM + thick.thick_pmos_nwell_enclosure
+    y_contact = output_bottom + enclosure
+    output_gate = (y_contact + cont + gap, y_contact + cont + gap + rules.hv_pmos_length)
+    loads = shifter_core.draw_column_loads(
+        canvas, front, output_gate[1] + gap, output[1],
+        output_gate[1] + gap + cont + enclosure + rules.psd_pplus_enclosure + rules.psd_nwell_nplus_space)
+    strip = loads.strip
+    lower.box(activ, output[0], output_bottom, output[1], loads.bus_top)
+    y_strap = diffusion_contact_row(lower, y_contact, *output, template)
+
+    # FIRST PMOS
+    # In the upper row over the tie strip: YB | XB | VDDH, its gate on lane 1
+    first_gate = (strip[0] - rules.hv_pmos_length, strip[0])
+    first = (first_gate[0] - contact_end, strip[0] + contact_end)
+    if not first_gate[0] <= loads.lane1[0] < loads.lane1[1] <= first_gate[1]:
+        raise LayoutError(f"{NAME}: lane 1 {loads.lane1} nm is not under the first PMOS's gate {first_gate} nm")
+    first_y = (loads.strip_top + rules.psd_thick_gate_space + rules.psd_nwell_nplus_space,
+               loads.strip_top + rules.psd_thick_gate_space + rules.psd_nwell_nplus_space + FIRST_PMOS_WIDTH)
+    lower.box(activ, first[0], first_y[0], first[1], first_y[1])
+    lower.box(poly, first_gate[0], first_y[0] - rules.poly_endcap, first_gate[1], first_y[1] + rules.poly_endcap)
+    lower.box(poly, loads.lane1[0], loads.xb_head[3], loads.lane1[1], first_y[0] - rules.poly_endcap)
+    first_contact_y = first_y[0] + enclosure
+    yb_contact = first[0] + enclosure
+    vddh_contact = first_gate[1] + gap
+    for left in (yb_contact, vddh_contact):
+        lower.box("Cont.drawing", left, first_contact_y, left + cont, first_contact_y + cont)
+    vddh_top = first_contact_y + cont + endcap
+    lower.box(m1, min(loads.vddh_upper[0], vddh_contact), loads.vddh_upper[1],
+              max(loads.vddh_upper[2], vddh_contact + cont), vddh_top)
+    yb_wire = (vddh_top + space, vddh_top + space + cont)
+    lower.box(m1, yb_contact, first_contact_y - endcap, yb_contact + cont, yb_wire[1])
+
+    nwell_right = max(output[1], strip[1], first[1]) + thick.thick_pmos_nwell_enclosure
+    lower.box("NWell.drawing", front.nwell_left, shifter_core.VDDH_NWELL_BOTTOM, nwell_right,
+              height - shifter_core.VDDH_NWELL_BOTTOM)
+
+    # PSD
+    # Over both PMOS rows and the columns, clear of the tie strip by pSD.d1
+    gate_margin = rules.psd_thick_gate_space
+    activ_margin = rules.psd_pplus_enclosure
+    lower.box("pSD.drawing", zone_left - gate_margin, output_bottom - activ_margin,
+              strip[0] - rules.psd_nwell_nplus_space, first_y[0] - gate_margin)
+    lower.box("pSD.drawing", zone_left - gate_margin, output_bottom - activ_margin, output[1] + gate_margin,
+              loads.bus_top + activ_margin)
+    lower.box("pSD.drawing", first[0] - activ_margin, first_y[0] - gate_margin, first[1] + activ_margin,
+              first_y[1] + gate_margin)
+
+    # NMOS
+    # Both inverters' NMOS have two horizontal fingers, VSS | gate | drain | gate |
+    # VSS, the output one in the lower row and the first one above it. A poly
+    # spine left of the output NMOS carries YB from the first stage's drain
+    # down to both output gates, so the first NMOS keeps poly space from it.
+    nmos_rows = rows_up(front.pulldown_y[0], (contact_end, rules.hv_nmos_length, 2 * gap + cont,
+                                              rules.hv_nmos_length, contact_end))
+    output_nmos = (nwell_right + rules.nwell_thick_nplus_space,
+                   nwell_right + rules.nwell_thick_nplus_space + OUTPUT_NMOS_FINGER)
+    spine = (output_nmos[0] - rules.poly_activ_space - rules.poly_width, output_nmos[0] - rules.poly_activ_space)
+    first_nmos = (spine[1] + rules.poly_space + rules.poly_endcap,
+                  spine[1] + rules.poly_space + rules.poly_endcap + FIRST_NMOS_FINGER)
+    if first_nmos[1] > canvas.width - thick.thick_nmos_side_margin:
+        raise LayoutError(f"{NAME}: first NMOS ends at {first_nmos[1]} nm, past the side margin")
+    lower.box(activ, output_nmos[0], nmos_rows[0][0], output_nmos[1], nmos_rows[-1][1])
+    upper.box(activ, first_nmos[0], nmos_rows[0][0], first_nmos[1], nmos_rows[-1][1])
+
+    first_spine = (first_nmos[1] + rules.poly_activ_space, first_nmos[1] + rules.poly_activ_space + rules.poly_width)
+    for gate_row in (nmos_rows[1], nmos_rows[3]):
+        lower.box(poly, spine[0], gate_row[0], output_nmos[1] + rules.poly_endcap, gate_row[1])
+        upper.box(poly, first_nmos[0] - rules.poly_endcap, gate_row[0], first_spine[1], gate_row[1])
+
+    # YB
+    yb_head = gate_contact(lower, spine[1] - rules.poly_contact_enclosure - cont, yb_wire[0], template)
+    lower.box(poly, spine[0], nmos_rows[1][0], spine[1], yb_head[3])
+    lower.box(poly, output[0] - rules.poly_endcap, output_gate[0], spine[1], output_gate[1])
+    first_nmos_contact = shifter_core.centred_contact(*first_nmos, template)
+    middle = nmos_rows[2][0] + gap
+    upper.box("Cont.drawing", first_nmos_contact, middle, first_nmos_contact + cont, middle + cont)
+    upper.box(m1, first_nmos_contact, middle - endcap, first_nmos_contact + cont, middle + cont + endcap)
+    lower.box(m1, yb_contact, yb_wire[0], first_nmos_contact + cont, yb_wire[1])
+
+    # XB
+    xb_head = gate_contact(lower, first_spine[0], loads.xb_wire[0], template)
+    lower.box(poly, first_spine[0], xb_head[1], first_spine[1], height - nmos_rows[1][0])
+    lower.box(m1, loads.xb_head[0], loads.xb_wire[0], first_spine[0] + cont + endcap, loads.xb_wire[1])
+
+    # VSS
+    bottom = nmos_rows[0][0] + enclosure
+    top = nmos_rows[4][0] + gap
+    output_contact = shifter_core.centred_contact(*output_nmos, template)
+    for frame, contact, strap in ((lower, output_contact, output_contact + cont + space),
+                                  (upper, first_nmos_contact, first_nmos_contact + cont + space)):
+        frame.box("Cont.drawing", contact, bottom, contact + cont, bottom + cont)
+        frame.box(m1, contact, 0, contact + cont, bottom + cont + endcap)
+        frame.box("Cont.drawing", contact, top, contact + cont, top + cont)
+        frame.box(m1, contact, top - endcap, strap + cont, top + cont + endcap)
+        frame.box(m1, strap, 0, strap + cont, top + cont + endcap)
+
+    # Y
+    lower.box("Cont.drawing", output_contact, middle, output_contact + cont, middle + cont)
+    lower.box(m1, output_contact, middle - endcap, output_contact + cont, middle + cont + endcap)
+    lower.box(m1, y_strap[0], y_strap[1], output_contact + cont, middle + cont)
+    y_centre = (nwell_right + output_nmos[0]) // 2 // x_grid * x_grid
+    pin(canvas, "Y", "Metal1", (y_centre - pin_half, front.pulldown_y[0], y_centre + pin_half,
+                                loads.bus_strap[1] - space))
+
+    # THICKGATEOX
     reach = max(thick.tgo_activ_enclosure, thick.tgo_gate_enclosure)
-    pin_width = template.pins.min_width
-
-    core = shifter_core.draw(canvas, OUTPUT_PMOS_WIDTH)
-    x_wire = core.x_wire
-
-    # OUTPUT PMOS: VDDH | gate X | Y, with MP2 standing on its source
-    output_x0 = core.load2[0]
-    output_gate = (output_x0 + OUTPUT_PMOS_SOURCE, output_x0 + OUTPUT_PMOS_SOURCE + rules.hv_pmos_length)
-    output_x1 = output_gate[1] + rules.contact_gate_space + cont + enclosure
-    output_y = core.source_y
-    lower.box(activ, output_x0, output_y[0], output_x1, output_y[1])
-    lower.box(poly, core.lane2[0], core.load2_gate[0], output_gate[1], core.load2_gate[1])
-    lower.box(poly, output_gate[0], output_y[0] - rules.poly_endcap, output_gate[1], core.load2_gate[1])
-    drain = diffusion_contacts(lower, output_gate[1] + rules.contact_gate_space, *output_y, template)
-
-    nwell_right = output_x1 + thick.thick_pmos_nwell_enclosure
-    lower.box("NWell.drawing", core.nwell_left, shifter_core.VDDH_NWELL_BOTTOM, nwell_right,
-              canvas.height - shifter_core.VDDH_NWELL_BOTTOM)
-    psd_margin = rules.psd_thick_gate_space
-    lower.box("pSD.drawing", core.load1[0] - psd_margin, output_y[0] - psd_margin,
-              output_x1 + rules.psd_pplus_enclosure, core.load2_top + psd_margin)
-
-    # OUTPUT NMOS
-    # Two horizontal fingers, VSS | X | Y | X | VSS from the bottom, joined by a
-    # poly spine that is contacted on the X wire.
-    nmos = (nwell_right + rules.nwell_thick_nplus_space,
-            nwell_right + rules.nwell_thick_nplus_space + OUTPUT_NMOS_FINGER)
-    end = enclosure + cont + rules.contact_gate_space
-    rows = []
-    y = core.pulldown_y[0]
-    for size in (end, rules.hv_nmos_length, 2 * rules.contact_gate_space + cont,
-                 rules.hv_nmos_length, end):
-        rows.append((y, y + size))
-        y += size
-    lower.box(activ, nmos[0], rows[0][0], nmos[1], rows[-1][1])
-    spine = (nmos[0] - rules.poly_activ_space - rules.poly_width, nmos[0] - rules.poly_activ_space)
-    for gate_row in (rows[1], rows[3]):
-        lower.box(poly, spine[0], gate_row[0], nmos[1] + rules.poly_endcap, gate_row[1])
-    lower.box(poly, spine[0], rows[1][0], spine[1], x_wire[0])
-    head3 = gate_contact(lower, spine[1] - cont, x_wire[0], template)
-
-    nmos_contact = shifter_core.centred_contact(*nmos, template)
-    bottom_row = rows[0][0] + enclosure
-    lower.box("Cont.drawing", nmos_contact, bottom_row, nmos_contact + cont, bottom_row + cont)
-    lower.box(m1, nmos_contact, 0, nmos_contact + cont, bottom_row + cont + endcap)
-    y_row = rows[2][0] + rules.contact_gate_space
-    lower.box("Cont.drawing", nmos_contact, y_row, nmos_contact + cont, y_row + cont)
-    lower.box(m1, nmos_contact, y_row - endcap, nmos_contact + cont, y_row + cont + endcap)
-    top_row = rows[4][0] + rules.contact_gate_space
-    lower.box("Cont.drawing", nmos_contact, top_row, nmos_contact + cont, top_row + cont)
-    vss_strap = nmos_contact + cont + space + 20
-    lower.box(m1, nmos_contact, top_row - endcap, vss_strap + cont, top_row + cont + endcap)
-    lower.box(m1, vss_strap, 0, vss_strap + cont, top_row + cont + endcap)
-
-    canvas.box("ThickGateOx.drawing", core.tgo_left, core.pulldown_y[0] - thick.tgo_activ_enclosure,
-               nmos[1] + reach, core.load2_top + thick.tgo_activ_enclosure)
-
-    # WIRES
-    lower.box(m1, core.x_start, x_wire[0], head3[2] - rules.poly_contact_enclosure + endcap, x_wire[1])
-    lower.box(m1, drain[0], y_row, nmos_contact + cont, y_row + cont)
-    pin(canvas, "Y", "Metal1", (drain[0], drain[1], drain[0] + pin_width, drain[3]))
+    canvas.box("ThickGateOx.drawing", front.nwell_left - rules.nwell_thick_nplus_space,
+               front.pulldown_y[0] - reach, first_nmos[1] + reach, height - front.pulldown_y[0] + reach)
     return canvas

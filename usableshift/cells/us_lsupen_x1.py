@@ -1,8 +1,8 @@
 from usableshift.cells import shifter_core
-from usableshift.draw import Canvas, diffusion_contact_row, diffusion_contacts, gate_contact, pin
+from usableshift.draw import Canvas, diffusion_contact_row, diffusion_contacts, gate_contact, pin, rows_up
 
 NAME = "us_lsupen_x1"
-WIDTH_SITES = 29
+WIDTH_SITES = 31
 
 SOURCE_HEIGHT = 1440        # VDDH column under MP2
 NOR_ENB_PMOS_WIDTH = 2640
@@ -12,14 +12,6 @@ NOR_MID_STEP = 250          # Act.c, drain of the ENB PMOS beside the narrower X
 INVERTER_PMOS_WIDTH = 600
 INVERTER_NMOS_WIDTH = 300
 EN_PIN_HEIGHT = 700
-
-
-def rows_up(bottom, sizes):
-    rows = []
-    for size in sizes:
-        rows.append((bottom, bottom + size))
-        bottom += size
-    return rows
 
 
 def build(template):

@@ -9,12 +9,15 @@ XMN2 xb an VSS VSS sg13_hv_nmos w=5.4u l=0.45u ng=3
 * cross-coupled loads
 XMP1 x xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMP2 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
+* inverter from xb, switching low
+XMN4 yb xb VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2
+XMP4 yb xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
 * enable inverter
 XMN5 enb EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMP5 enb EN VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1
 * output NOR2
 XMP6 mid enb VDDH VDDH sg13_hv_pmos w=2.64u l=0.4u ng=1
-XMP4 Y x mid VDDH sg13_hv_pmos w=1.44u l=0.4u ng=1
-XMN4 Y x VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1
+XMP7 Y yb mid VDDH sg13_hv_pmos w=1.44u l=0.4u ng=1
+XMN7 Y yb VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1
 XMN6 Y enb VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1
 .ends us_lsupen_x1

@@ -18,12 +18,19 @@ SF_SKEW_LOG = CASES / "sf_skew_m40.out"
 LIMIT = next(row for row in tomllib.loads((ROOT / "signoff/central.limits.toml").read_text())["spec"]
              if row["name"] == "contention_margin")["min"]
 
-# The sizing sweep's worst point (studies/lsup_sizing/report.md): ss_skew with the mos_sf thick
+# The first drawn core (3.6 um pull-downs, 0.3/0.8 um loads), which the extracted case still holds,
+# at the sizing sweep's worst point (studies/lsup_sizing/report.md): ss_skew with the mos_sf thick
 # section, -40 C, VDD 1.08 V, VDDH 3.60 V
 SWEEP_PULLDOWN_UA = 147.09
 SWEEP_LOAD_UA = 59.78
 SWEEP_MARGIN = 2.460
-# The same devices at the same bias, so only the report's rounding and the solver's tolerance
+# The balanced core of cells/us_lsup_x1.spice (5.4 um pull-downs, 0.3/0.45 um loads) at its worst
+# point in the balance study (studies/lsup_sizing/balance.md): the same bias at 25 C. The study
+# gives only the margin, and the currents are those of this bench on the schematic.
+BALANCE_PULLDOWN_UA = 180.41
+BALANCE_LOAD_UA = 80.02
+BALANCE_MARGIN = 2.255
+# The same devices at the same bias, so only the reports' rounding and the solver's tolerance
 # separate the two. 1% still catches a factor of 2, a side set up in the other side's input
 # state (its pull-down off), and pull-down and load swapped (1/2.46).
 SWEEP_TOLERANCE = 0.01
@@ -264,14 +271,14 @@ def test_command_with_a_missing_header_fails(tmp_path, monkeypatch, capsys):
 
 # NGSPICE
 
-def test_schematic_matches_the_sizing_sweep(tmp_path):
-    header = kit_header(tmp_path, "mos_ss", "mos_sf", -40, 1.08, 3.6)
+def test_schematic_matches_the_balance_study(tmp_path):
+    header = kit_header(tmp_path, "mos_ss", "mos_sf", 25, 1.08, 3.6)
     results = contention.measure(ROOT / "cells/us_lsup_x1.spice", header, tmp_path)
     assert [result.node for result in results] == ["x", "xb"]
     for result in results:
-        assert result.pulldown * 1e6 == pytest.approx(SWEEP_PULLDOWN_UA, rel=SWEEP_TOLERANCE)
-        assert result.load * 1e6 == pytest.approx(SWEEP_LOAD_UA, rel=SWEEP_TOLERANCE)
-        assert result.ratio == pytest.approx(SWEEP_MARGIN, rel=SWEEP_TOLERANCE)
+        assert result.pulldown * 1e6 == pytest.approx(BALANCE_PULLDOWN_UA, rel=SWEEP_TOLERANCE)
+        assert result.load * 1e6 == pytest.approx(BALANCE_LOAD_UA, rel=SWEEP_TOLERANCE)
+        assert result.ratio == pytest.approx(BALANCE_MARGIN, rel=SWEEP_TOLERANCE)
 
 
 def test_command_on_the_extracted_cell(tmp_path, monkeypatch, capsys):

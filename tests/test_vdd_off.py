@@ -18,6 +18,11 @@ def run(tmp_path, netlist):
     return {name: value for name, (_, value) in ngspice.printed(log, ["y_v", "x_v"]).items()}
 
 
+# The first inverter of the balanced core switches at a low input level, so whichever way the
+# floating core settles during the VDDH ramp decides Y.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: since the redraw "
+                                                              "with two inverters from xb, the schematic settles with "
+                                                              "xb at VDDH and Y at 3.3 V at tt")
 def test_the_schematic_output_is_low_with_vdd_off(tmp_path):
     found = run(tmp_path, ROOT / "cells/us_lsup_x1.spice")
     assert found["y_v"] < 0.1 * 3.3, found

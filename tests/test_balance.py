@@ -126,15 +126,16 @@ def test_worst_skew_in_both_orders():
 
 
 # PICK
-def result(name, margin, rates):
+def result(name, margin, rates, skew=0.0):
     design = balance.Design(name, "test", balance.sweep.Load(0.3, 0.45), (balance.DRAWN_OUTPUT,))
     found = balance.Result(design, balance.sweep.Pulldown(1.8, 3), margin, "ss_skew mos_sf -40 C")
-    found.edges = {"tt": edges_of(300e-12, 300e-12)}
+    found.edges = {"tt": edges_of(300e-12 + skew, 300e-12)}
     found.searched = {corner: (rate, "duty", 11) for corner, rate in rates.items()}
     return found
 
 
 POINTS = {"tt": (None, 1.2, 3.3)}
+TWICE = {corner: 2 * rate for corner, rate in balance.LEVELUP_MHZ.items()}
 
 
 def test_least_ratio_in_both_orders():
@@ -144,16 +145,72 @@ def test_least_ratio_in_both_orders():
     assert balance.least_ratio(other) == (pytest.approx(0.5), "ss")
 
 
+def test_least_ratio_refuses_an_unknown_corner():
+    with pytest.raises(balance.BalanceError, match="garbled: searched at nokit, which is no locked corner"):
+        balance.least_ratio(result("garbled", 2.3, {"tt": 649, "nokit": 700}))
+
+
 def test_pick_skips_a_margin_just_under_the_target():
-    under = result("under", 2.199, {"tt": 1300})
-    at = result("at", 2.2, {"tt": 700})
+    under = result("under", 2.199, TWICE)
+    at = result("at", 2.2, TWICE, skew=50e-12)
     assert balance.pick({"under": under, "at": at}, POINTS).design.name == "at"
     assert balance.pick({"at": at, "under": under}, POINTS).design.name == "at"
 
 
+def test_pick_takes_the_least_skew_in_both_orders():
+    late = result("late", 2.3, TWICE, skew=-60e-12)
+    early = result("early", 2.3, TWICE, skew=40e-12)
+    assert balance.pick({"late": late, "early": early}, POINTS).design.name == "early"
+    assert balance.pick({"early": early, "late": late}, POINTS).design.name == "early"
+
+
+def test_pick_skips_a_ratio_just_under_one():
+    short = result("short", 2.3, TWICE | {"ss_skew": 0.999 * 279}, skew=10e-12)
+    level = result("level", 2.3, TWICE | {"ss_skew": 279}, skew=20e-12)
+    slow = result("slow", 2.3, TWICE, skew=30e-12)
+    assert balance.pick({"short": short, "slow": slow}, POINTS).design.name == "slow"
+    assert balance.pick({"slow": slow, "level": level, "short": short}, POINTS).design.name == "level"
+
+
+def test_pick_skips_a_design_not_searched_everywhere():
+    partial = result("partial", 2.3, {corner: rate for corner, rate in TWICE.items() if corner != "sf_skew"})
+    whole = result("whole", 2.3, TWICE, skew=90e-12)
+    assert balance.pick({"partial": partial, "whole": whole}, POINTS).design.name == "whole"
+
+
+def test_stretch_just_past_two():
+    assert balance.reaches(result("at", 2.3, TWICE), 2.0)
+    assert not balance.reaches(result("under", 2.3, TWICE | {"ff": 2 * 791 - 0.1}), 2.0)
+
+
 def test_pick_fails_with_no_design_left():
     with pytest.raises(balance.BalanceError, match="no design reaches a margin of 2.2"):
-        balance.pick({"under": result("under", 2.199, {"tt": 1300})}, POINTS)
+        balance.pick({"under": result("under", 2.199, TWICE)}, POINTS)
+    with pytest.raises(balance.BalanceError, match="reaches 1 times sg13g2_LevelUp's searched rate"):
+        balance.pick({"slow": result("slow", 2.3, TWICE | {"tt": 600})}, POINTS)
+
+
+def test_switches_refuses_missing_points():
+    with pytest.raises(balance.BalanceError, match="short: edges at tt, expected tt, ss"):
+        result("short", 2.3, TWICE).switches({"tt": (None, 1.2, 3.3), "ss": (None, 1.08, 3.0)})
+
+
+def test_search_stops_after_the_batch_that_qualifies(monkeypatch):
+    found = {f"d{index}": result(f"d{index}", 2.3, {}, skew=index * 10e-12) for index in range(1, 6)}
+    rates = {"d1": TWICE | {"tt": 600}, "d2": TWICE | {"ss": 200}, "d3": TWICE, "d4": TWICE, "d5": TWICE}
+    batches = []
+
+    def searches(chosen, points, counts):
+        batches.append([one.design.name for one in chosen])
+        for one in chosen:
+            one.searched = {corner: (rate, "duty", 11) for corner, rate in rates[one.design.name].items()}
+
+    monkeypatch.setattr(balance, "run_searches", searches)
+    monkeypatch.setattr(balance, "FINALISTS", 2)
+    balance.search_in_order(dict(reversed(found.items())), POINTS, {}, 2.2)
+    assert batches == [["d1", "d2"], ["d3", "d4"]]
+    assert not found["d5"].searched
+    assert balance.pick(found, POINTS).design.name == "d3"
 
 
 # NETLISTS
@@ -186,3 +243,58 @@ def test_least_estimate_takes_the_lowest_ratio():
     found.edges["ff"] = edges_of(300e-12, 400e-12)
     ratio, corner = balance.least_estimate(found)
     assert corner == "ss" and ratio == pytest.approx(0.1 / 365e-12 / 1e6 / 274)
+
+
+def test_netlist_of_the_enable_cell():
+    design = balance.Design("en", "test", balance.sweep.Load(0.3, 0.45), (balance.Stage(1.0, 0.3, 2, 1),), side="xb",
+                            nor=balance.Nor(5.28, 2.88, 0.74, 2, 2))
+    text = balance.netlist(design, balance.sweep.Pulldown(1.8, 3))
+    assert ".subckt us_lsupen_x1 A EN Y VDD VDDH VSS" in text
+    assert "XMN11 yb xb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=2" in text
+    assert "XMP6 mid enb VDDH VDDH sg13_hv_pmos w=5.28u l=0.4u ng=2" in text
+    assert "XMP4 Y yb mid VDDH sg13_hv_pmos w=2.88u l=0.4u ng=2" in text
+    assert "XMN6 Y enb VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=1" in text
+    assert balance.instance(design) == "Xcell a vddh y vdd vddh 0 us_lsupen_x1"
+
+
+def test_netlist_refuses_a_nor_that_inverts_y():
+    design = balance.Design("odd", "test", balance.sweep.Load(0.3, 0.45), (balance.Stage(1.0, 0.3, 2, 1),
+                            balance.DRAWN_OUTPUT), side="xb", nor=balance.DRAWN_NOR)
+    with pytest.raises(balance.BalanceError, match="odd: 2 inverters and a NOR from xb do not give Y = A"):
+        balance.netlist(design, balance.sweep.Pulldown(1.8, 3))
+
+
+def test_enable_designs_put_the_nor_in_place_of_the_output_inverter():
+    base = result("base", 2.3, TWICE)
+    base.design = balance.Design("base", "test", balance.sweep.Load(0.3, 0.45),
+                                 (balance.Stage(1.0, 0.3, 2, 1), balance.DRAWN_OUTPUT), side="xb")
+    found = {design.name: design for design in balance.enable_designs(base)}
+    assert found["en_drawn"].side == "x" and found["en_drawn"].stages == ()
+    assert found["en_p2.64_1.44_n1"].stages == (balance.Stage(1.0, 0.3, 2, 1),)
+    assert found["en_p5.28_2.88_n1.5"].stages[0].n_width == pytest.approx(1.5)
+    assert all(design.pulldown == base.pulldown for name, design in found.items() if name != "en_drawn")
+    for design in found.values():
+        design.check()
+
+
+def test_enable_designs_need_an_output_inverter():
+    base = result("bare", 2.3, TWICE)
+    base.design = balance.Design("bare", "test", balance.sweep.Load(0.3, 0.45), ())
+    with pytest.raises(balance.BalanceError, match="bare: no output inverter"):
+        balance.enable_designs(base)
+
+
+def test_input_stage_scales_in_drawn_fingers():
+    assert balance.input_stage(2) == balance.Stage(1.1, 1.68, 2, 2, 0.13, 0.13)
+    assert balance.input_stage(1.5) == balance.Stage(0.825, 1.26, 1, 1, 0.13, 0.13)
+    with pytest.raises(balance.BalanceError, match="scale 0 is not positive"):
+        balance.input_stage(0)
+
+
+def test_gate_area_counts_the_nor_and_the_enable_inverter():
+    plain = balance.Design("plain", "test", balance.sweep.Load(0.3, 0.45), (balance.DRAWN_OUTPUT,))
+    enabled = balance.Design("en", "test", balance.sweep.Load(0.3, 0.45), (), nor=balance.DRAWN_NOR)
+    pulldown = balance.sweep.Pulldown(1.8, 3)
+    nor = (2.64 + 1.44) * 0.4 + 2 * 0.74 * 0.45 + 0.3 * 0.45 + 0.6 * 0.45
+    assert balance.gate_area(enabled, pulldown) - balance.gate_area(plain, pulldown) == pytest.approx(
+        nor - balance.DRAWN_OUTPUT.area)

@@ -24,7 +24,7 @@ Every item of the plan that is not built yet is a row of `signoff/pending`.
 | us_isolo_x1 | 1.92 x 7.56 | 14.52 |
 | us_lsdn_x1 | 3.84 x 7.56 | 29.03 |
 | us_lsup_x1 | 11.52 x 7.56 | 87.09 |
-| us_lsupen_x1 | 13.92 x 7.56 | 105.24 |
+| us_lsupen_x1 | 14.88 x 7.56 | 112.49 |
 
 The areas are those that `signoff run signoff/central.toml` reported in build/signoff/central/report.json.
 
@@ -32,9 +32,9 @@ us_isolo_x1 has its NAND2 in the lower row and its output inverter in the upper 
 
 us_lsdn_x1 takes the 3.3 V input on a thick inverter in the lower row, with its NMOS below the thin NWell band and its PMOS inside it under one ThickGateOx. A thin inverter in the upper row drives Y.
 
-us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, the thick pull-downs, the VDDH NWell and the thick output NMOS. The VDDH NWell keeps 1.80 um of PWell to any thin NWell, including a neighbour's that reaches 0.30 um into the cell, and this sets the width at 24 sites, well above the 17 to 18 sites estimated in the plan. The pull-downs and loads come from the sweep in `studies/lsup_sizing/`. The VDDH pin is a Metal2 bar over the VDDH tie, kept between the lower VSS rail and the VDD rail.
+us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, the thick pull-downs, the VDDH NWell and the thick NMOS of its two output inverters. Each pull-down has three fingers of 1.8 um. In the VDDH NWell the output PMOS lies in the lower row with a horizontal gate, and the two loads stand as columns on its VDDH diffusion row. MP2's gate lies under the VDD rail with its drain on the xb wire, and MP1's drain is on the x wire. An NWell tie strip runs from the lower row under the VDD rail and carries VDDH to the first inverter's PMOS in the upper row. The first inverter takes xb and, with a wide NMOS against a narrow PMOS, switches at a low input level, so that it answers early on the slow rise of xb. The output inverter takes its output yb. The sizes come from the balance study in `studies/lsup_sizing/`. The VDDH pin is a Metal2 bar over the tie strip, kept between the lower VSS rail and the VDD rail. The cell is 24 sites wide.
 
-us_lsupen_x1 has the same input stage, guard ring, pull-downs, loads and VDDH pin as us_lsup_x1 (drawn by the same code in `usableshift/cells/shifter_core.py`), so its core has the same contention margin. Its output stage is a thick NOR2 on VDDH of the core node x and ENB, where ENB comes from a small thick inverter on EN in the upper row. EN low turns the series ENB PMOS off and the parallel ENB NMOS on, so Y is held at VSS whatever A and VDD do. The ENB PMOS is 2.64 um wide and the x PMOS 1.44 um, because a wider x PMOS loads node x, which the weak load pulls up, and slows the fall of Y. The cell is 29 sites wide.
+us_lsupen_x1 has the same input stage, guard ring and pull-downs as us_lsup_x1 (drawn by the same code in `usableshift/cells/shifter_core.py`) and loads of the same size, so its core has the same contention margin. Its loads still stand beside a VDDH tie column, as in the first drawing of us_lsup_x1. Its output stage is a thick NOR2 on VDDH of the core node x and ENB, where ENB comes from a small thick inverter on EN in the upper row. EN low turns the series ENB PMOS off and the parallel ENB NMOS on, so Y is held at VSS whatever A and VDD do. The ENB PMOS is 2.64 um wide and the x PMOS 1.44 um, because a wider x PMOS loads node x, which the weak load pulls up, and slows the fall of Y. The cell is 31 sites wide.
 
 ## Using the library
 
@@ -100,7 +100,7 @@ signoff runs our benches on the extracted netlists at all five locked corners an
 | toggle | `usableshift/benches/toggle.py`, `benches/toggle/` | `CELL_over_kit` | Bisects, at each corner, the highest square-wave rate at which each cell's Y still swings from below 10% to above 90% of its rail with a duty from 40% to 60%, beside sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_and2_1 in the same bench, and prints our rate over the kit cell's. |
 | ramps | `usableshift/benches/ramps.py`, `benches/ramps/` | `mismatches` | Ramps VDD before VDDH and VDDH before VDD (and both down) with the inputs held at each value, and samples Y at the end of each plateau in ngspice and in Icarus on the power-aware models. It counts the samples where the two disagree. |
 
-An extracted netlist is flat, so a deck cannot put a source on the node inside the cell. The contention bench therefore writes a copy of each cell in which the pull-down's and the load's terminals on the node become ports of their own, each held at VDDH/2 by its own source, so that the two currents are read apart. On the schematic at the sizing sweep's worst point it gives the sweep's 2.460 (`tests/test_contention.py`).
+An extracted netlist is flat, so a deck cannot put a source on the node inside the cell. The contention bench therefore writes a copy of each cell in which the pull-down's and the load's terminals on the node become ports of their own, each held at VDDH/2 by its own source, so that the two currents are read apart. On the schematic at the balance study's worst point (ss_skew with the `mos_sf` thick section, 25 C) it gives the study's 2.255 (`tests/test_contention.py`).
 
 In the ramps bench a sample is X where the supply rule of the models says X. Elsewhere Y below 10% of its own rail reads 0, above 90% reads 1, and a value between is a mismatch. Each plateau is 40 ns after a 10 ns ramp, and Y is sampled 1 ns before the plateau ends.
 
@@ -115,4 +115,4 @@ The figures of the last whole run of `signoff run signoff/central.toml` (build/s
 
 The margin is lowest at -40 C at every corner, and the two cells and both sides give the same value, because the cores are equal.
 
-The toggle rates per cell and corner, the lowest rate of each cell and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. us_lsdn_x1 and us_isolo_x1 meet their rows at every corner. The up-shifters reach only a third to a half of sg13g2_LevelUp's rate at tt, ss and ff, because their fall takes about twice their rise and the duty leaves the window, and these misses are in `signoff/pending` until their edges are balanced. `make toggle-compare` checks the bench once against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`).
+The toggle rates per cell and corner, the lowest rate of each cell and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. us_lsdn_x1 and us_isolo_x1 meet their rows at every corner. us_lsup_x1 meets its row at every corner since its redraw with balanced edges, at 3.16 to 4.87 times sg13g2_LevelUp's rate in `signoff run signoff/central.toml --only logic,liberty,arcs,spec` after the redraw. In the same run us_lsupen_x1 reaches only 0.50 to 0.75 of that rate at tt, ss and ff, because its fall takes about twice its rise and the duty leaves the window, and this miss is in `signoff/pending` until its edges are balanced. `make toggle-compare` checks the bench once against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`).

@@ -213,6 +213,43 @@ def test_search_stops_after_the_batch_that_qualifies(monkeypatch):
     assert balance.pick(found, POINTS).design.name == "d3"
 
 
+def test_search_takes_in_the_designs_close_to_the_first_that_qualifies(monkeypatch):
+    skews = {"d1": 10e-12, "d2": 20e-12, "d3": 29e-12, "d4": 30.1e-12}
+    found = {name: result(name, 2.3, {}, skew=skew) for name, skew in skews.items()}
+    batches = []
+
+    def searches(chosen, points, counts):
+        batches.append([one.design.name for one in chosen])
+        for one in chosen:
+            one.searched = {corner: (rate, "duty", 11) for corner, rate in TWICE.items()}
+
+    monkeypatch.setattr(balance, "run_searches", searches)
+    monkeypatch.setattr(balance, "FINALISTS", 1)
+    balance.search_in_order(found, POINTS, {}, 2.2)
+    assert batches == [["d1"], ["d2"]]
+    monkeypatch.setattr(balance, "FINALISTS", 2)
+    batches.clear()
+    for one in found.values():
+        one.searched = {}
+    found["d1"].searched = {"tt": (600, "duty", 11)}
+    balance.search_in_order(found, POINTS, {}, 2.2)
+    assert batches == [["d2"], ["d3"]]
+
+
+def test_pick_takes_the_higher_ratio_among_close_skews_in_both_orders():
+    least = result("least", 2.3, TWICE, skew=40e-12)
+    close = result("close", 2.3, {corner: 3 * rate for corner, rate in balance.LEVELUP_MHZ.items()}, skew=-50e-12)
+    assert balance.pick({"least": least, "close": close}, POINTS).design.name == "close"
+    assert balance.pick({"close": close, "least": least}, POINTS).design.name == "close"
+
+
+def test_pick_counts_a_skew_just_past_close_as_worse():
+    least = result("least", 2.3, TWICE, skew=40e-12)
+    past = result("past", 2.3, {corner: 3 * rate for corner, rate in balance.LEVELUP_MHZ.items()}, skew=50.1e-12)
+    assert balance.pick({"least": least, "past": past}, POINTS).design.name == "least"
+    assert balance.pick({"past": past, "least": least}, POINTS).design.name == "least"
+
+
 # NETLISTS
 def test_netlist_takes_y_from_xb_through_two_inverters():
     design = balance.Design("two", "xb side", balance.sweep.Load(0.3, 0.45),
@@ -271,7 +308,9 @@ def test_enable_designs_put_the_nor_in_place_of_the_output_inverter():
     found = {design.name: design for design in balance.enable_designs(base)}
     assert found["en_drawn"].side == "x" and found["en_drawn"].stages == ()
     assert found["en_p2.64_1.44_n1"].stages == (balance.Stage(1.0, 0.3, 2, 1),)
-    assert found["en_p5.28_2.88_n1.5"].stages[0].n_width == pytest.approx(1.5)
+    assert found["en_p2.64_2.88_n1.5"].stages[0].n_width == pytest.approx(1.5)
+    assert found["en_p2.64_1.44_n3"].stages[0] == balance.Stage(3.0, 0.3, 2, 1)
+    assert len(found) == 1 + 4 * 2
     assert all(design.pulldown == base.pulldown for name, design in found.items() if name != "en_drawn")
     for design in found.values():
         design.check()

@@ -62,7 +62,7 @@ RATIO_STRETCH = 2.0     # us_lsup_x1's stretch row, which gates nothing
 # us_lsup_x1 designs with the least worst skew are searched, and more only while none qualifies.
 REFERENCES = ("drawn", "xb_0.45_n1.0_p0.3")
 FINALISTS = 6
-CLOSE = 10e-12          # worst skews this near the pick's are named beside it
+CLOSE = 10e-12          # worst skews this near the least count as equal
 
 
 class BalanceError(Exception):
@@ -473,9 +473,12 @@ def enable_designs(base):
     stages = design.stages[:-1]
     choices = [stages]
     if stages:
-        stronger = replace(stages[0], n_width=round(stages[0].n_width * 1.5, 3), n_fingers=max(2, stages[0].n_fingers))
-        choices.append((stronger,) + stages[1:])
-    nors = (DRAWN_NOR, replace(DRAWN_NOR, node_p=2.88, node_p_fingers=2), Nor(5.28, 2.88, 0.74, 2, 2))
+        for scale in (1.5, 2, 3):
+            stronger = replace(stages[0], n_width=round(stages[0].n_width * scale, 3),
+                               n_fingers=max(2, stages[0].n_fingers))
+            choices.append((stronger,) + stages[1:])
+    # the earlier run of this study found a wider yb PMOS worse at every first stage, so one wide NOR is kept
+    nors = (DRAWN_NOR, replace(DRAWN_NOR, node_p=2.88, node_p_fingers=2))
     found = [Design("en_drawn", "drawn", DRAWN_LOAD, (), pulldown=DRAWN_PULLDOWN, nor=DRAWN_NOR)]
     for chosen in choices:
         for nor in nors:
@@ -552,9 +555,15 @@ def search_in_order(results, points, counts, target):
     queue = queue[FINALISTS:]
     while True:
         run_searches([result for result in batch if not result.searched], points, counts)
-        if any(reaches(result, RATIO_LEAST) for result in ranked(results, points, target)) or not queue:
-            return
+        qualified = [result for result in ranked(results, points, target) if reaches(result, RATIO_LEAST)]
+        if qualified or not queue:
+            break
         batch, queue = queue[:FINALISTS], queue[FINALISTS:]
+    if qualified:
+        least = abs(worst_skew(qualified[0].edges)[1])
+        close = [result for result in queue if abs(worst_skew(result.edges)[1]) <= least + CLOSE]
+        if close:
+            run_searches(close, points, counts)
 
 
 def study(target):
@@ -622,12 +631,15 @@ def ranked(results, points, limit=sweep.MARGIN_TARGET):
 
 
 def pick(results, points, limit=sweep.MARGIN_TARGET):
-    """The least worst |skew| among the ranked designs that reach RATIO_LEAST at every locked corner."""
-    for result in ranked(results, points, limit):
-        if reaches(result, RATIO_LEAST):
-            return result
-    raise BalanceError(f"no design reaches a margin of {limit}, switches at every point and reaches {RATIO_LEAST:g} "
-                       "times sg13g2_LevelUp's searched rate at every locked corner")
+    """Among the ranked designs that reach RATIO_LEAST at every locked corner, those within CLOSE of the least
+    worst |skew| count as equal, and of these the highest least searched ratio wins, then the smaller gate area."""
+    qualified = [result for result in ranked(results, points, limit) if reaches(result, RATIO_LEAST)]
+    if not qualified:
+        raise BalanceError(f"no design reaches a margin of {limit}, switches at every point and reaches "
+                           f"{RATIO_LEAST:g} times sg13g2_LevelUp's searched rate at every locked corner")
+    least = abs(worst_skew(qualified[0].edges)[1])
+    close = [result for result in qualified if abs(worst_skew(result.edges)[1]) <= least + CLOSE]
+    return max(close, key=lambda result: (least_ratio(result)[0], -gate_area(result.design, result.pulldown)))
 
 
 # REPORT
@@ -745,7 +757,10 @@ def pick_lines(results, points, chosen, former, stretch_row):
     lines = [
         f"We take, among the designs whose margin is at least {sweep.MARGIN_TARGET}, which switch at every point and "
         f"whose searched ratio is at least {RATIO_LEAST:.1f} at every locked corner, the one with the least worst "
-        "|rise - fall| over the six points. Ties go to the smaller gate area.",
+        f"|rise - fall| over the six points. Worst skews within {CLOSE * 1e12:g} ps of the least count as equal, "
+        "because extraction moves the drawn cells' rates by up to 7% (section Extraction), which is more than such "
+        "a step on edges of about 400 ps. Among equals the highest least searched ratio wins, and then the smaller "
+        "gate area.",
         "",
         f"That is **{chosen.design.name}** ({chosen.design.family}), with a worst skew of {skew_phrase(chosen)}, a "
         f"worst margin of {chosen.margin:.3f} at {chosen.margin_point}, a gate area of "
@@ -754,9 +769,9 @@ def pick_lines(results, points, chosen, former, stretch_row):
     ]
     skew = abs(worst_skew(chosen.edges)[1])
     close = [result.design.name for result in ranked(results, points)
-             if result is not chosen and abs(worst_skew(result.edges)[1]) <= skew + CLOSE]
+             if result is not chosen and abs(abs(worst_skew(result.edges)[1]) - skew) <= CLOSE]
     if close:
-        lines += [f"Within {CLOSE * 1e12:g} ps of its worst skew lie " + ", ".join(close) + ".", ""]
+        lines += [f"Within {CLOSE * 1e12:g} ps of its worst skew, on either side, lie " + ", ".join(close) + ".", ""]
     if former is not None and former is not chosen:
         moved = changes(former, chosen)
         lines += [f"Against {former.design.name}, whose worst skew is {skew_phrase(former)}, the pick changes "

@@ -143,9 +143,10 @@ def build(template):
     nmos_left = nwell_right + rules.nwell_thick_nplus_space
     nor_width = max(NOR_YB_NMOS_WIDTH, NOR_ENB_NMOS_WIDTH)
     nmos_right = nmos_left + max(nor_width, FIRST_NMOS_FINGER, ENABLE_NMOS_WIDTH)
-    if nmos_right + thick.thick_nmos_side_margin > canvas.width:
-        raise LayoutError(f"{NAME}: NMOS end at {nmos_right} nm, past the side margin of a "
-                          f"{canvas.width} nm cell")
+    needed = max(nmos_right + thick.thick_nmos_side_margin, nwell_right + thick.vddh_nwell_side_margin)
+    if needed > canvas.width:
+        raise LayoutError(f"{NAME}: the NOR2 sizes need {-(-needed // template.site.width)} sites for the side "
+                          f"margins of the NMOS and the VDDH NWell, and WIDTH_SITES is {WIDTH_SITES}")
     nmos_bottom = thick.tgo_side_margin + thick.tgo_activ_enclosure
     vss_row = 2 * gap + cont
     if NOR_YB_NMOS_WIDTH != NOR_ENB_NMOS_WIDTH:
@@ -228,13 +229,14 @@ def build(template):
     # ENB
     # The ENB PMOS's gate runs on to the NOR2's ENB gate. A poly riser beside
     # the YB PMOS carries it up to a head level with the enable PMOS's drain.
-    head_left = enable[1] + poly_endcap + rules.poly_space
-    enb_riser_head = (head_left, head_left + cont + 2 * rules.poly_contact_enclosure)
-    riser_left = (enb_riser_head[0] + enb_riser_head[1] - rules.poly_width) // 2
-    riser_left -= riser_left % template.grid
+    head_width = cont + 2 * rules.poly_contact_enclosure
+    head_left = max(enable[1] + poly_endcap + rules.poly_space,
+                    max(yb_pmos[1], enb_pmos[1]) + poly_activ - (head_width - rules.poly_width) // 2)
+    head_left += -head_left % template.grid
+    enb_riser_head = (head_left, head_left + head_width)
+    riser_left = head_left + (head_width - rules.poly_width) // 2
+    riser_left += -riser_left % template.grid
     enb_riser = (riser_left, riser_left + rules.poly_width)
-    if enb_riser[0] < yb_pmos[1] + poly_activ:
-        raise LayoutError(f"{NAME}: the ENB riser at {enb_riser} nm is too near the YB PMOS")
     if enb_riser_head[1] + rules.poly_space > spine[0]:
         raise LayoutError(f"{NAME}: the ENB riser head {enb_riser_head} nm is too near the XB spine")
     enb_head_contact = enb_riser_head[0] + rules.poly_contact_enclosure

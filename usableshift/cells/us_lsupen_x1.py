@@ -170,8 +170,8 @@ def build(template):
     lower.box(activ, enable_nmos[0], enable_nmos_rows[0][0], enable_nmos[1], enable_nmos_rows[-1][1])
 
     # RISERS AND JUMPER
-    # Right of the NMOS: the lower VSS riser, the YB jumper from the first
-    # NMOS's drain down to the NOR2's YB gate, and the upper VSS riser.
+    # Right of the NMOS: a VSS riser in each row, and the YB jumper from the
+    # first NMOS's drain down to the NOR2's YB gate.
     nmos_strap_right = nmos_right - enclosure + endcap
     lower_riser = (nmos_strap_right + space, nmos_strap_right + space + cont)
     jumper = (nmos_right + poly_endcap + rules.poly_space,

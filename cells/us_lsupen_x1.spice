@@ -1,8 +1,8 @@
 * us_lsupen_x1: Y = A & EN, from a VDD-level A and a VDDH-level EN to a VDDH-level output
 .subckt us_lsupen_x1 A EN Y VDD VDDH VSS
 * input inverter
-XMN3 an A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-XMP3 an A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+XMN3 an A VSS VSS sg13_lv_nmos w=0.825u l=0.13u ng=1
+XMP3 an A VDD VDD sg13_lv_pmos w=1.26u l=0.13u ng=1
 * pull-downs
 XMN1 x A VSS VSS sg13_hv_nmos w=5.4u l=0.45u ng=3
 XMN2 xb an VSS VSS sg13_hv_nmos w=5.4u l=0.45u ng=3

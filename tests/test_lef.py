@@ -433,8 +433,8 @@ HAND_GATE_AREAS = {
     ("us_isolo_x1", "A"): (0.74 + 1.12) * 0.13,  # XMN1, XMP1
     ("us_isolo_x1", "EN"): (0.74 + 1.12) * 0.13,  # XMN2, XMP2
     ("us_lsdn_x1", "A"): (0.72 + 1.3) * 0.45,  # XMN1, XMP1
-    ("us_lsup_x1", "A"): (0.55 + 0.84) * 0.13 + 5.4 * 0.45,  # XMN3, XMP3, XMN1
-    ("us_lsupen_x1", "A"): (0.55 + 0.84) * 0.13 + 5.4 * 0.45,  # XMN3, XMP3, XMN1
+    ("us_lsup_x1", "A"): (0.825 + 1.26) * 0.13 + 5.4 * 0.45,  # XMN3, XMP3, XMN1
+    ("us_lsupen_x1", "A"): (0.825 + 1.26) * 0.13 + 5.4 * 0.45,  # XMN3, XMP3, XMN1
     ("us_lsupen_x1", "EN"): (0.3 + 0.6) * 0.45,  # XMN5, XMP5
 }
 
@@ -461,7 +461,7 @@ def test_repository_cells_antenna_areas_by_hand(extracted):
         pin = read_lef(lef / f"{cell}.lef", cell)["pins"][name]
         assert antenna_figures(pin) == {"ANTENNAGATEAREA": pytest.approx(area, rel=0.01)}, (cell, name)
     assert read_lef(lef / "us_lsup_x1.lef", "us_lsup_x1")["pins"]["A"]["antenna"] == [
-        "ANTENNAMODEL OXIDE1", "ANTENNAGATEAREA 2.6107 LAYER Metal1"]
+        "ANTENNAMODEL OXIDE1", "ANTENNAGATEAREA 2.7011 LAYER Metal1"]
 
     # Magic shares a common drain out over its devices, so the sum over the terminals is the drain's area
     for cell in ("us_isolo_x1", "us_lsdn_x1", "us_lsup_x1", "us_lsupen_x1"):

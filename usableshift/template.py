@@ -25,6 +25,7 @@ REQUIRED = {
               "metal1_width", "metal1_space", "metal1_endcap", "metal1_min_area",
               "metal1_wide_space", "nwell_activ_enclosure", "nwell_nplus_space",
               "psd_pplus_enclosure", "psd_nplus_space", "psd_nwell_nplus_space", "psd_nfet_gate_space",
+              "psd_thin_gate_enclosure",
               "via1_size", "via1_space",
               "metal1_via1_enclosure", "hv_nmos_length",
               "hv_pmos_length", "nwell_thick_nplus_space", "psd_thick_gate_space", "tgo_space"],

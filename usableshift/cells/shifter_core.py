@@ -5,8 +5,8 @@ from usableshift.draw import (LayoutError, Row, boundary, contact_rows, diffusio
                               via1_stack)
 
 THIN_LEFT = 240
-THIN_NMOS_WIDTH = 550
-THIN_PMOS_WIDTH = 840
+THIN_NMOS_WIDTH = 825
+THIN_PMOS_WIDTH = 1260
 PULLDOWN_FINGERS = 3
 PULLDOWN_FINGER = 1800
 LOAD_WIDTH = 300
@@ -92,10 +92,21 @@ def draw_front(canvas):
     # gap in the NWell tie to the A pin in the lower row.
     thin_nmos, thin_pmos = thin_rows(template, THIN_NMOS_WIDTH, THIN_PMOS_WIDTH)
     inverter = Row(THIN_LEFT, 1, template)
+
+    # A PMOS taller than the band holds with pSD.i at the rail's pSD gap moves
+    # away from the rail, and the band's NWell and pSD step out beyond it by as
+    # much. The step starts at the cell side, so that NW.c holds at its corner.
+    step = max(0, thin_pmos[1] - (vdd_y - template.thin.psd_rail_gap - rules.psd_thin_gate_enclosure))
+    thin_pmos = (thin_pmos[0] - step, thin_pmos[1] - step)
     for y0, y1 in (thin_nmos, thin_pmos):
         upper.box(activ, inverter.x0, y0, inverter.x1, y1)
     thin_nwell_right = inverter.x1 + rules.nwell_activ_enclosure
     thin_wells(canvas, 0, thin_nwell_right, right_overhang=False)
+    if step:
+        nwell_edge = height - template.thin.nwell_top
+        psd_edge = height - template.thin.psd_top
+        upper.box("NWell.drawing", 0, nwell_edge - step, thin_nwell_right, nwell_edge)
+        upper.box("pSD.drawing", 0, psd_edge - step, thin_nwell_right, psd_edge)
 
     gate = inverter.gate(0)
     a_contact = centred(*gate)

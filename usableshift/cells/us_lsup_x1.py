@@ -7,7 +7,7 @@ WIDTH_SITES = 24
 OUTPUT_PMOS_WIDTH = 1440
 OUTPUT_NMOS_FINGER = 370    # two fingers
 FIRST_PMOS_WIDTH = 300
-FIRST_NMOS_FINGER = 500     # two fingers
+FIRST_NMOS_WIDTH = 700      # one finger
 
 
 def build(template):
@@ -84,36 +84,39 @@ def build(template):
               first_y[1] + gate_margin)
 
     # NMOS
-    # Both inverters' NMOS have two horizontal fingers, VSS | gate | drain | gate |
-    # VSS, the output one in the lower row and the first one above it. A poly
-    # spine left of the output NMOS carries YB from the first stage's drain
-    # down to both output gates, so the first NMOS keeps poly space from it.
+    # The output NMOS has two horizontal fingers in the lower row, VSS | gate |
+    # drain | gate | VSS. The first NMOS above it has one, VSS | gate | drain, and
+    # ends at the side margin. A poly spine left of both carries YB from the
+    # first stage's drain down to the output gates. It stands back from the
+    # output NMOS as far as the first NMOS's gate end needs.
     nmos_rows = rows_up(front.pulldown_y[0], (contact_end, rules.hv_nmos_length, 2 * gap + cont,
                                               rules.hv_nmos_length, contact_end))
     output_nmos = (nwell_right + rules.nwell_thick_nplus_space,
                    nwell_right + rules.nwell_thick_nplus_space + OUTPUT_NMOS_FINGER)
-    spine = (output_nmos[0] - rules.poly_activ_space - rules.poly_width, output_nmos[0] - rules.poly_activ_space)
-    first_nmos = (spine[1] + rules.poly_space + rules.poly_endcap,
-                  spine[1] + rules.poly_space + rules.poly_endcap + FIRST_NMOS_FINGER)
-    if first_nmos[1] > canvas.width - thick.thick_nmos_side_margin:
-        raise LayoutError(f"{NAME}: first NMOS ends at {first_nmos[1]} nm, past the side margin")
+    first_nmos = (canvas.width - thick.thick_nmos_side_margin - FIRST_NMOS_WIDTH,
+                  canvas.width - thick.thick_nmos_side_margin)
+    if first_nmos[0] < output_nmos[0]:
+        raise LayoutError(f"{NAME}: first NMOS starts at {first_nmos[0]} nm, nearer the VDDH NWell "
+                          f"than {output_nmos[0]} nm")
+    spine_right = min(output_nmos[0] - rules.poly_activ_space,
+                      first_nmos[0] - rules.poly_endcap - rules.poly_space)
+    spine = (spine_right - rules.poly_width, spine_right)
     lower.box(activ, output_nmos[0], nmos_rows[0][0], output_nmos[1], nmos_rows[-1][1])
-    upper.box(activ, first_nmos[0], nmos_rows[0][0], first_nmos[1], nmos_rows[-1][1])
+    upper.box(activ, first_nmos[0], nmos_rows[0][0], first_nmos[1], nmos_rows[2][0] + contact_end)
 
     first_spine = (first_nmos[1] + rules.poly_activ_space, first_nmos[1] + rules.poly_activ_space + rules.poly_width)
     for gate_row in (nmos_rows[1], nmos_rows[3]):
         lower.box(poly, spine[0], gate_row[0], output_nmos[1] + rules.poly_endcap, gate_row[1])
-        upper.box(poly, first_nmos[0] - rules.poly_endcap, gate_row[0], first_spine[1], gate_row[1])
+    upper.box(poly, first_nmos[0] - rules.poly_endcap, nmos_rows[1][0], first_spine[1], nmos_rows[1][1])
 
     # YB
     yb_head = gate_contact(lower, spine[1] - rules.poly_contact_enclosure - cont, yb_wire[0], template)
     lower.box(poly, spine[0], nmos_rows[1][0], spine[1], yb_head[3])
     lower.box(poly, output[0] - rules.poly_endcap, output_gate[0], spine[1], output_gate[1])
-    first_nmos_contact = shifter_core.centred_contact(*first_nmos, template)
     middle = nmos_rows[2][0] + gap
-    upper.box("Cont.drawing", first_nmos_contact, middle, first_nmos_contact + cont, middle + cont)
-    upper.box(m1, first_nmos_contact, middle - endcap, first_nmos_contact + cont, middle + cont + endcap)
-    lower.box(m1, yb_contact, yb_wire[0], first_nmos_contact + cont, yb_wire[1])
+    first_drain = diffusion_contact_row(upper, middle, *first_nmos, template)
+    upper.box(m1, first_drain[0], middle - endcap, first_drain[2], middle + cont + endcap)
+    lower.box(m1, yb_contact, yb_wire[0], first_drain[2], yb_wire[1])
 
     # XB
     xb_head = gate_contact(lower, first_spine[0], loads.xb_wire[0], template)
@@ -124,13 +127,14 @@ def build(template):
     bottom = nmos_rows[0][0] + enclosure
     top = nmos_rows[4][0] + gap
     output_contact = shifter_core.centred_contact(*output_nmos, template)
-    for frame, contact, strap in ((lower, output_contact, output_contact + cont + space),
-                                  (upper, first_nmos_contact, first_nmos_contact + cont + space)):
-        frame.box("Cont.drawing", contact, bottom, contact + cont, bottom + cont)
-        frame.box(m1, contact, 0, contact + cont, bottom + cont + endcap)
-        frame.box("Cont.drawing", contact, top, contact + cont, top + cont)
-        frame.box(m1, contact, top - endcap, strap + cont, top + cont + endcap)
-        frame.box(m1, strap, 0, strap + cont, top + cont + endcap)
+    strap = output_contact + cont + space
+    lower.box("Cont.drawing", output_contact, bottom, output_contact + cont, bottom + cont)
+    lower.box(m1, output_contact, 0, output_contact + cont, bottom + cont + endcap)
+    lower.box("Cont.drawing", output_contact, top, output_contact + cont, top + cont)
+    lower.box(m1, output_contact, top - endcap, strap + cont, top + cont + endcap)
+    lower.box(m1, strap, 0, strap + cont, top + cont + endcap)
+    first_source = diffusion_contact_row(upper, bottom, *first_nmos, template)
+    upper.box(m1, first_source[0], 0, first_source[2], first_source[3] + endcap)
 
     # Y
     lower.box("Cont.drawing", output_contact, middle, output_contact + cont, middle + cont)

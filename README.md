@@ -115,4 +115,4 @@ The figures of the last whole run of `signoff run signoff/central.toml` (build/s
 
 The margin is lowest at -40 C at every corner, and the two cells and both sides give the same value, because the cores are equal.
 
-The toggle rates per cell and corner, the lowest rate of each cell and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. us_lsdn_x1 and us_isolo_x1 meet their rows at every corner. us_lsup_x1 meets its row at every corner since its redraw with balanced edges, at 3.16 to 4.87 times sg13g2_LevelUp's rate in `signoff run signoff/central.toml --only logic,liberty,arcs,spec` after the redraw. In the same run us_lsupen_x1 reaches only 0.50 to 0.75 of that rate at tt, ss and ff, because its fall takes about twice its rise and the duty leaves the window, and this miss is in `signoff/pending` until its edges are balanced. `make toggle-compare` checks the bench once against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`).
+The toggle rates per cell and corner, the lowest rate of each cell and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. us_lsdn_x1 and us_isolo_x1 meet their rows at every corner. us_lsup_x1 meets its row at every corner since its redraw with balanced edges, at 2.46 (tt) to 5.52 (sf_skew) times sg13g2_LevelUp's rate in `signoff run signoff/central.toml --only logic,liberty,arcs,spec` after its resize to the balance study's final pick. In the same run us_lsupen_x1 reaches only 0.55 to 0.84 of that rate at tt, ss and ff, because its fall is much slower than its rise and the duty leaves the window, and this miss is in `signoff/pending` until its edges are balanced. `make toggle-compare` checks the bench once against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`).

@@ -10,7 +10,7 @@ XMN2 xb an VSS VSS sg13_hv_nmos w=5.4u l=0.45u ng=3
 XMP1 x xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMP2 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u ng=1
 * inverter from xb, switching low
-XMN4 yb xb VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=2
+XMN4 yb xb VSS VSS sg13_hv_nmos w=1.05u l=0.45u ng=2
 XMP4 yb xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
 * enable inverter
 XMN5 enb EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1

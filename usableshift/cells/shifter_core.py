@@ -24,28 +24,6 @@ class Front:
     nwell_left: int
 
 
-@dataclass
-class Core:
-    """Places that an up-shifter's output stage connects to, in lower-row coordinates."""
-    x_wire: tuple
-    xb_wire: tuple
-    vddh_wire: tuple
-    pulldown_y: tuple
-    x_start: int
-    nwell_left: int
-    tie: tuple
-    tie_y: tuple
-    tgo_left: int
-    load1: tuple
-    load2: tuple
-    load2_gate: tuple
-    load2_top: int
-    lane2: tuple
-    head2: tuple
-    source_y: tuple
-    source: tuple
-
-
 def centred_contact(x0, x1, template):
     left = (x0 + x1 - template.rules.contact_size) // 2
     return left - left % template.grid
@@ -173,96 +151,6 @@ def draw_front(canvas):
 
     return Front(x_wire=x_wire, xb_wire=xb_wire, pulldown_y=pulldown_y, x_start=pulldown.contact_x(1),
                  nwell_left=pulldown.x1 + rules.nwell_thick_nplus_space)
-
-
-def draw(canvas, source_height):
-    """The input side with a VDDH tie column and pin, and the cross-coupled loads beside it.
-
-    MP2 stands on a VDDH source column of `source_height` at the left end of
-    the output stage, which the caller extends into its own output PMOS.
-    """
-    template = canvas.template
-    rules = template.rules
-    thick = template.thick
-    lower = canvas.half(upper=False)
-    m1 = "Metal1.drawing"
-    poly = "GatPoly.drawing"
-    activ = "Activ.drawing"
-    cont = rules.contact_size
-    enclosure = rules.activ_contact_enclosure
-    space = rules.metal1_space
-    endcap = rules.metal1_endcap
-    reach = max(thick.tgo_activ_enclosure, thick.tgo_gate_enclosure)
-
-    def centred(x0, x1):
-        return centred_contact(x0, x1, template)
-
-    front = draw_front(canvas)
-    x_wire = front.x_wire
-    xb_wire = front.xb_wire
-
-    # VDDH NWELL TIE AND PIN
-    # The tie sits outside the ThickGateOx under the Metal2 bar.
-    nwell_left = front.nwell_left
-    tie_margin = template.thin.nwell_side_overhang
-    tie = (nwell_left + tie_margin, nwell_left + tie_margin + template.vddh_pin.width)
-    tie_y = (VDDH_NWELL_BOTTOM + tie_margin, x_wire[0] - space - endcap - enclosure + 10)
-    lower.box(activ, tie[0], tie_y[0], tie[1], tie_y[1])
-    tie_strap = diffusion_contacts(lower, centred(*tie), *tie_y, template)
-    lower.box(m1, tie[0], tie_strap[1], tie[1], tie_strap[3])
-    via1_stack(lower, tie[0], tie_strap[1], tie[1], tie_strap[3], template)
-    pin(canvas, "VDDH", "Metal2", (tie[0], template.vddh_pin.bottom, tie[1], template.vddh_pin.top))
-
-    # LOADS
-    # MP1 in the lower row (VDDH | gate XB | X) and MP2 on the VDDH source
-    # column (VDDH | gate X | XB), both with horizontal gates. Lane 1 takes MP1's
-    # gate up to XB, lane 2 takes MP2's gate down to X.
-    tgo_h_left = tie[1] + thick.tgo_thin_activ_space
-    load1 = (tgo_h_left + reach, tgo_h_left + reach + LOAD_WIDTH)
-    load_contact = centred(*load1)
-    load1_gate = (x_wire[0] - rules.contact_gate_space - LOAD_LENGTH,
-                  x_wire[0] - rules.contact_gate_space)
-    load1_y = (load1_gate[0] - rules.contact_gate_space - cont - enclosure, x_wire[1] + enclosure)
-    lower.box(activ, load1[0], load1_y[0], load1[1], load1_y[1])
-    lower.box("Cont.drawing", load_contact, x_wire[0], load_contact + cont, x_wire[1])
-    vddh_wire = (load1_y[0] + enclosure, load1_y[0] + enclosure + cont)
-    lower.box("Cont.drawing", load_contact, vddh_wire[0], load_contact + cont, vddh_wire[1])
-
-    lane1 = (load1[1] + rules.poly_activ_space, load1[1] + rules.poly_activ_space + rules.poly_width)
-    lane2 = (lane1[1] + rules.poly_space, lane1[1] + rules.poly_space + rules.poly_width)
-    lower.box(poly, load1[0] - rules.poly_endcap, load1_gate[0], lane1[1], load1_gate[1])
-    head1 = gate_contact(lower, lane1[1] - rules.poly_contact_enclosure - cont, xb_wire[0], template)
-    lower.box(poly, lane1[0], load1_gate[0], lane1[1], head1[3])
-    head2 = gate_contact(lower, lane2[0] + rules.poly_contact_enclosure, x_wire[0], template)
-
-    # VDDH SOURCE COLUMN WITH MP2
-    source_x0 = head2[2] + rules.poly_activ_space
-    source_y = (x_wire[0] - rules.poly_contact_activ_space - source_height,
-                x_wire[0] - rules.poly_contact_activ_space)
-    load2 = (source_x0, source_x0 + LOAD_WIDTH)
-    lower.box(activ, load2[0], source_y[0], load2[1], source_y[1])
-    load2_gate = (xb_wire[0] - rules.contact_gate_space - LOAD_LENGTH,
-                  xb_wire[0] - rules.contact_gate_space)
-    load2_top = xb_wire[1] + enclosure
-    lower.box(activ, load2[0], source_y[1], load2[1], load2_top)
-    load2_contact = load2[0] + enclosure
-    lower.box("Cont.drawing", load2_contact, xb_wire[0], load2_contact + cont, xb_wire[1])
-    lower.box(poly, lane2[0], load2_gate[0], load2[1] + rules.poly_endcap, load2_gate[1])
-    lower.box(poly, lane2[0], head2[1], head2[2], load2_gate[1])
-
-    source = diffusion_contacts(lower, source_x0 + enclosure, *source_y, template)
-    lower.box(m1, source[0], min(vddh_wire[0], source[1]), source[2], source[3])
-
-    # WIRES
-    x_start = front.x_start
-    lower.box(m1, x_start, x_wire[0], head2[0] + rules.poly_contact_enclosure + cont + endcap, x_wire[1])
-    lower.box(m1, x_start, xb_wire[0], load2_contact + cont + endcap, xb_wire[1])
-    lower.box(m1, tie[0], vddh_wire[0], source[2], vddh_wire[1])
-
-    return Core(x_wire=x_wire, xb_wire=xb_wire, vddh_wire=vddh_wire, pulldown_y=front.pulldown_y,
-                x_start=x_start, nwell_left=nwell_left, tie=tie, tie_y=tie_y, tgo_left=tgo_h_left,
-                load1=load1, load2=load2, load2_gate=load2_gate, load2_top=load2_top, lane2=lane2,
-                head2=head2, source_y=source_y, source=source)
 
 
 @dataclass

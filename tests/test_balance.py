@@ -1,6 +1,7 @@
 import importlib.util
 import math
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -306,12 +307,12 @@ def test_enable_designs_put_the_nor_in_place_of_the_output_inverter():
     base.design = balance.Design("base", "test", balance.sweep.Load(0.3, 0.45),
                                  (balance.Stage(1.0, 0.3, 2, 1), balance.DRAWN_OUTPUT), side="xb")
     found = {design.name: design for design in balance.enable_designs(base)}
-    assert found["en_drawn"].side == "x" and found["en_drawn"].stages == ()
+    assert found["en_first_drawing"].side == "x" and found["en_first_drawing"].stages == ()
     assert found["en_p2.64_1.44_n1"].stages == (balance.Stage(1.0, 0.3, 2, 1),)
     assert found["en_p2.64_2.88_n1.5"].stages[0].n_width == pytest.approx(1.5)
     assert found["en_p2.64_1.44_n3"].stages[0] == balance.Stage(3.0, 0.3, 2, 1)
     assert len(found) == 1 + 4 * 2
-    assert all(design.pulldown == base.pulldown for name, design in found.items() if name != "en_drawn")
+    assert all(design.pulldown == base.pulldown for name, design in found.items() if name != "en_first_drawing")
     for design in found.values():
         design.check()
 
@@ -337,3 +338,44 @@ def test_gate_area_counts_the_nor_and_the_enable_inverter():
     nor = (2.64 + 1.44) * 0.4 + 2 * 0.74 * 0.45 + 0.3 * 0.45 + 0.6 * 0.45
     assert balance.gate_area(enabled, pulldown) - balance.gate_area(plain, pulldown) == pytest.approx(
         nor - balance.DRAWN_OUTPUT.area)
+
+
+# DRAWN CELLS
+def drawn_pick():
+    found = result("xb_0.45_in1.5_n0.7x1_p0.3", 2.3, TWICE)
+    found.design = balance.Design(found.design.name, "test", balance.sweep.Load(0.3, 0.45),
+                                  (balance.Stage(0.7, 0.3, 1, 1), balance.DRAWN_OUTPUT), side="xb",
+                                  input=balance.input_stage(1.5))
+    return found
+
+
+def test_the_committed_us_lsup_x1_holds_the_pick():
+    balance.check_drawn(drawn_pick(), ROOT / "cells" / "us_lsup_x1.spice")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("w=0.7u l=0.45u ng=1", "w=0.75u l=0.45u ng=1"), "are not those of the pick"),
+    (lambda text: text.replace("sg13_lv_nmos w=0.825u", "sg13_lv_nmos w=X").replace("sg13_lv_pmos w=1.26u",
+                               "sg13_lv_pmos w=0.825u").replace("sg13_lv_nmos w=X", "sg13_lv_nmos w=1.26u"),
+     "are not those of the pick"),
+    (lambda text: text.replace("w=0.7u l=0.45u ng=1", "w=0.7u l=0.45u ng=2"), "are not those of the pick"),
+    (lambda text: text.replace("XMN4 yb xb VSS VSS sg13_hv_nmos w=0.7u", "XMN4 yb xb VSS VSS sg13_hv_nmos w=o.7u"),
+     r"us_lsup_x1.spice:\d+: garbled device"),
+])
+def test_a_schematic_other_than_the_pick_fails(tmp_path, change, message):
+    schematic = tmp_path / "us_lsup_x1.spice"
+    schematic.write_text(change((ROOT / "cells" / "us_lsup_x1.spice").read_text()))
+    with pytest.raises(balance.BalanceError, match=message):
+        balance.check_drawn(drawn_pick(), schematic)
+
+
+def test_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(balance.BalanceError, match="nothere.spice: missing"):
+        balance.check_drawn(drawn_pick(), tmp_path / "nothere.spice")
+
+
+def test_extracted_edges_need_the_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(balance, "EXTRACTED", tmp_path)
+    monkeypatch.setattr(balance, "RUN", tmp_path / "run")
+    with pytest.raises(balance.BalanceError, match=r"us_lsup_x1.spice: missing, run `make extract` first"):
+        balance.extracted_edges((drawn_pick(),), {}, Counter(), "")

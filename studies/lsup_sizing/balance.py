@@ -21,7 +21,7 @@ sys.path.insert(0, str(STUDY))
 
 import sweep  # noqa: E402
 from usableshift import ngspice  # noqa: E402
-from usableshift.benches import toggle  # noqa: E402
+from usableshift.benches import toggle, toggle_compare  # noqa: E402
 from usableshift.characterise import corners, decks  # noqa: E402
 from usableshift.files import write_text  # noqa: E402
 
@@ -29,6 +29,7 @@ RUN = ROOT / "build" / "lsup_balance"
 REPORT = STUDY / "balance.md"
 TEMPLATE = STUDY / "balance_tran.sp.in"
 COMMAND = ".venv/bin/python studies/lsup_sizing/balance.py"
+EXTRACTED = ROOT / "build" / "extracted"     # written by `make extract`
 KIT_CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")  # under PDK_ROOT
 
 WORKERS = 2
@@ -46,7 +47,7 @@ AGREEMENT = 2e-12   # the judged periods must give the same delays within this
 DUTY_MOST = 0.6
 
 # TOGGLE ROWS
-# sg13g2_LevelUp's rates and the drawn cells' extracted rates from the toggle bench's signoff run, in MHz.
+# sg13g2_LevelUp's rates and the first drawing's extracted rates from the toggle bench's run before the redraw, in MHz.
 LEVELUP_MHZ = {"tt": 649, "ss": 274, "ff": 791, "ss_skew": 279, "sf_skew": 274}
 EXTRACTED_MHZ = {
     "us_lsup_x1": {"tt": 205, "ss": 129, "ff": 311, "ss_skew": 269, "sf_skew": 322},
@@ -60,7 +61,7 @@ RATIO_STRETCH = 2.0     # us_lsup_x1's stretch row, which gates nothing
 # SEARCHED DESIGNS
 # A search costs about 40 s of ngspice at the five corners, so only the references and the
 # us_lsup_x1 designs with the least worst skew are searched, and more only while none qualifies.
-REFERENCES = ("drawn", "xb_0.45_n1.0_p0.3")
+REFERENCES = ("first_drawing", "xb_0.45_n1.0_p0.3")
 FINALISTS = 6
 CLOSE = 10e-12          # worst skews this near the least count as equal
 
@@ -95,7 +96,7 @@ ENABLE_INVERTER = Stage(0.3, 0.6, n_length=0.45, p_length=0.45)
 
 
 def input_stage(scale):
-    """The drawn thin input inverter times scale, as that many fingers of the drawn width where scale is whole."""
+    """The first drawing's thin input inverter times scale, in as many fingers of its width where scale is whole."""
     if scale <= 0:
         raise BalanceError(f"input inverter scale {scale} is not positive")
     fingers = int(scale) if float(scale).is_integer() else 1
@@ -178,7 +179,7 @@ def netlist(design, pulldown):
 
 
 def nor_lines(nor, node):
-    """The EN inverter and Y = NOR(node, ENB), named as in the drawn us_lsupen_x1."""
+    """The EN inverter and Y = NOR(node, ENB), named as in the first drawing of us_lsupen_x1."""
     enable_n, enable_p = ENABLE_INVERTER.devices
     n = sweep.Device(nor.n_width, nor.n_length, nor.n_fingers)
     return [
@@ -430,7 +431,7 @@ DRAWN_PULLDOWN = sweep.Pulldown(1.8, 2)
 def designs():
     first = Stage(1.0, 0.3, 2, 1)
     found = [
-        Design("drawn", "drawn", DRAWN_LOAD, (DRAWN_OUTPUT,), pulldown=DRAWN_PULLDOWN),
+        Design("first_drawing", "first drawing", DRAWN_LOAD, (DRAWN_OUTPUT,), pulldown=DRAWN_PULLDOWN),
         # shorter load, stronger pull-downs
         Design("load_0.3x0.45", "load", SHORT, (DRAWN_OUTPUT,)),
         # low switching point on x's slow rise
@@ -466,7 +467,7 @@ def fine_design(load, scale, first):
 
 
 def enable_designs(base):
-    """us_lsupen_x1 on the us_lsup_x1 pick, with the NOR in place of the output inverter, and the drawn cell."""
+    """us_lsupen_x1 on the us_lsup_x1 pick, with the NOR in place of the output inverter, and its first drawing."""
     design = base.design
     if design.nor or not design.stages:
         raise BalanceError(f"{design.name}: no output inverter for the NOR to take the place of")
@@ -479,7 +480,7 @@ def enable_designs(base):
             choices.append((stronger,) + stages[1:])
     # the earlier run of this study found a wider yb PMOS worse at every first stage, so one wide NOR is kept
     nors = (DRAWN_NOR, replace(DRAWN_NOR, node_p=2.88, node_p_fingers=2))
-    found = [Design("en_drawn", "drawn", DRAWN_LOAD, (), pulldown=DRAWN_PULLDOWN, nor=DRAWN_NOR)]
+    found = [Design("en_first_drawing", "first drawing", DRAWN_LOAD, (), pulldown=DRAWN_PULLDOWN, nor=DRAWN_NOR)]
     for chosen in choices:
         for nor in nors:
             name = f"en_p{number(nor.enable_p)}_{number(nor.node_p)}"
@@ -548,6 +549,58 @@ def run_searches(chosen, points, counts):
             counts["searches read again"] += 1
 
 
+def devices(text, where):
+    """Sorted (model, w, l, fingers) of the MOS devices of a netlist's text, in um."""
+    found = []
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words or not words[0].upper().startswith("XM"):
+            continue
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            size = tuple(round(float(values[key].removesuffix("u")), 4) for key in ("w", "l"))
+            fingers = int(values.get("ng", "1"))
+        except (KeyError, ValueError):
+            raise BalanceError(f"{where}:{number}: garbled device {line.strip()[:80]!r}") from None
+        found.append((words[5], *size, fingers))
+    return sorted(found)
+
+
+def check_drawn(result, schematic):
+    """The committed schematic must hold exactly the pick's devices, else its extraction is another design."""
+    cell = result.design.cell
+    try:
+        committed = devices(Path(schematic).read_text(), schematic)
+    except FileNotFoundError:
+        raise BalanceError(f"{schematic}: missing") from None
+    if committed != devices(netlist(result.design, result.pulldown), f"{result.design.name} netlist"):
+        raise BalanceError(f"{schematic}: its devices are not those of the pick {result.design.name}, so the "
+                           f"extracted {cell} is another design")
+
+
+def extracted_edges(chosen, points, counts, buffer):
+    """{cell: {point: Edges}} of the picks as `signoff extract` writes the drawn cells."""
+    jobs = {}
+    for result in chosen:
+        cell = result.design.cell
+        check_drawn(result, ROOT / "cells" / f"{cell}.spice")
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.is_file():
+            raise BalanceError(f"{path}: missing, run `make extract` first")
+        wanted = decks.ports(ROOT / "cells" / f"{cell}.spice", cell)
+        folder = RUN / f"extracted_{cell}"
+        folder.mkdir(parents=True, exist_ok=True)
+        write_text(folder / "cells.spice", toggle_compare.reorder_ports(path, cell, wanted) + "\n" + buffer)
+        design = replace(result.design, name=f"{cell}_extracted")
+        for point, setting in points.items():
+            jobs[(cell, point)] = (edge_run, design, folder / "cells.spice", point, setting, folder)
+    found = {}
+    for (cell, point), (edge, ran) in in_pool(jobs).items():
+        found.setdefault(cell, {})[point] = edge
+        counts["edge runs" if ran else "edge runs read again"] += 1
+    return found
+
+
 def search_in_order(results, points, counts, target):
     """Search the references and then the ranked designs, FINALISTS at a time, until one qualifies."""
     queue = ranked(results, points, target)
@@ -595,9 +648,12 @@ def study(target):
     run_edges(enabled, points, counts)
     run_searches(list(enabled.values()), points, counts)
 
+    # DRAWN CELLS, EXTRACTED
+    extracted = extracted_edges((chosen, pick(enabled, points, target)), points, counts, buffer)
+
     counts["core_minutes"] = (children_seconds() - started) / 60
     counts["minutes"] = (time.monotonic() - clock) / 60
-    return results, enabled, points, counts
+    return results, enabled, extracted, points, counts
 
 
 # PICK
@@ -670,6 +726,14 @@ def skew_phrase(result):
     return f"{skew * 1e12:+.0f} ps at {point}"
 
 
+def extracted_table(chosen, extracted, points):
+    rows = []
+    for result in chosen:
+        rows.append([result.design.cell, f"{result.design.name}, schematic", *edge_cells(result.edges, points)])
+        rows.append([result.design.cell, "drawn, extracted", *edge_cells(extracted[result.design.cell], points)])
+    return markdown_table(["Cell", "Netlist", *(name.split(" (")[0] for name in points), "Worst skew"], rows)
+
+
 def candidates_table(results):
     rows = []
     for result in results.values():
@@ -682,15 +746,18 @@ def candidates_table(results):
                            "Stages", "Gate area (um2)", "Worst margin", "Its point"], rows)
 
 
+def edge_cells(edges, points):
+    cells = []
+    for point, setting in points.items():
+        one = edges[point]
+        mark = "" if one.switches(setting[2]) else ", no switch"
+        cells.append(f"{one.rise * 1e12:.0f}/{one.fall * 1e12:.0f} ({one.skew * 1e12:+.0f}{mark})")
+    point, skew = worst_skew(edges)
+    return [*cells, f"{skew * 1e12:+.0f} ps at {point}"]
+
+
 def edges_table(results, points):
-    rows = []
-    for result in results.values():
-        cells = []
-        for point, setting in points.items():
-            one = result.edges[point]
-            mark = "" if one.switches(setting[2]) else ", no switch"
-            cells.append(f"{one.rise * 1e12:.0f}/{one.fall * 1e12:.0f} ({one.skew * 1e12:+.0f}{mark})")
-        rows.append([result.design.name, *cells, skew_phrase(result)])
+    rows = [[result.design.name, *edge_cells(result.edges, points)] for result in results.values()]
     return markdown_table(["Design", *(name.split(" (")[0] for name in points), "Worst skew"], rows)
 
 
@@ -758,7 +825,7 @@ def pick_lines(results, points, chosen, former, stretch_row):
         f"We take, among the designs whose margin is at least {sweep.MARGIN_TARGET}, which switch at every point and "
         f"whose searched ratio is at least {RATIO_LEAST:.1f} at every locked corner, the one with the least worst "
         f"|rise - fall| over the six points. Worst skews within {CLOSE * 1e12:g} ps of the least count as equal, "
-        "because extraction moves the drawn cells' rates by up to 7% (section Extraction), which is more than such "
+        "because extraction moved the first drawing's rates by up to 7% (section Extraction), which is more than such "
         "a step on edges of about 400 ps. Among equals the highest least searched ratio wins, and then the smaller "
         "gate area.",
         "",
@@ -794,7 +861,7 @@ def reserve_table(results, enabled):
     rows = []
     for corner in LOCKED:
         row = [corner]
-        for cell, result in (("us_lsup_x1", results["drawn"]), ("us_lsupen_x1", enabled["en_drawn"])):
+        for cell, result in (("us_lsup_x1", results["first_drawing"]), ("us_lsupen_x1", enabled["en_first_drawing"])):
             schematic = result.searched[corner][0]
             extracted = EXTRACTED_MHZ[cell][corner]
             row += [f"{schematic:.0f}", f"{extracted}", f"{extracted / schematic:.2f}"]
@@ -803,7 +870,7 @@ def reserve_table(results, enabled):
                            "us_lsupen_x1 schematic (MHz)", "extracted (MHz)", "extracted over schematic"], rows)
 
 
-def report_text(results, enabled, points, counts, stamp, version):
+def report_text(results, enabled, extracted, points, counts, stamp, version):
     chosen = pick(results, points)
     chosen_enable = pick(enabled, points)
     former = results.get(REFERENCES[1])
@@ -815,7 +882,7 @@ def report_text(results, enabled, points, counts, stamp, version):
         f"{WORKERS} runs at a time). Edit the script rather than this file. The decks and logs are left in "
         "`build/lsup_balance`.",
         "",
-        "The fall of the drawn us_lsup_x1 waits for the load on x to charge the node, while its rise follows the "
+        "The fall of us_lsup_x1 as first drawn waits for the load on x to charge the node, while its rise follows the "
         "strong pull-down, so Y falls much later than it rises and the toggle rate is bound by the duty window. We "
         "kept the cross-coupled core and tried four ways of evening the edges out: shorter or wider loads with "
         "stronger pull-downs, an output inverter that switches low on x's slow rise, Y taken from xb through two "
@@ -866,15 +933,15 @@ def report_text(results, enabled, points, counts, stamp, version):
         "locked corner. Every us_lsupen_x1 design is searched. The other designs are estimated only, at every "
         "corner. The ratio is taken against sg13g2_LevelUp's rates from the toggle bench's signoff run (the Toggle "
         "rate note, section Rates: 649, 274, 791, 279 and 274 MHz at tt, ss, ff, ss_skew and sf_skew). Note that "
-        "the bench runs our cells extracted, so a schematic rate is an upper bound for the drawn cell. The "
+        "the bench runs our cells extracted, and wiring slows the drawn cell. The "
         "estimate is the lower of the duty rule, 0.1 / |skew|, and a swing rule, 1 / (2 (delay + transition time)) "
         "of the slower edge. It understates the searched rate wherever the duty does not bind.",
         "",
         "## us_lsup_x1 candidates",
         "",
         "Stages are given from the core node to Y, as total width in um over fingers (L 0.45 um for thick NMOS, "
-        "0.40 um for thick PMOS). The input inverter is thin (L 0.13 um), and the drawn one is N 0.55/1, P 0.84/1. "
-        "The drawn output inverter is N 0.74/2, P 1.44/1. Gate area covers the input inverter, the four core "
+        "0.40 um for thick PMOS). The input inverter is thin (L 0.13 um), and the first drawing's is N 0.55/1, P 0.84/1. "
+        "The first drawing's output inverter is N 0.74/2, P 1.44/1. Gate area covers the input inverter, the four core "
         "devices and the stages.",
         "",
         *candidates_table(results),
@@ -917,8 +984,8 @@ def report_text(results, enabled, points, counts, stamp, version):
         "with yb's PMOS, so Y's rise, already the slow edge on the xb side, is slower still. A wider yb PMOS "
         "speeds that rise and loads yb, which slows the fall, and in these runs the second is much the larger. "
         "We tried three NOR sizings on the us_lsup_x1 pick's "
-        "first inverter and on one with 1.5 times its NMOS width. en_drawn is the drawn cell (NOR from x on the "
-        "drawn core) for reference.",
+        "first inverter and on one with 1.5 times its NMOS width. en_first_drawing is the cell as first "
+        "drawn (NOR from x on the first core) for reference.",
         "",
         *candidates_table(enabled),
         "",
@@ -934,10 +1001,20 @@ def report_text(results, enabled, points, counts, stamp, version):
         "",
         "## Extraction",
         "",
-        "The drawn cells searched here as schematics and extracted in the toggle bench's signoff run (the Toggle "
-        "rate note, section Rates) give the following. A pick must keep a matching reserve before it is drawn.",
+        "The cells as first drawn, searched here as schematics and extracted in the toggle bench's run before the "
+        "redraw (the Toggle rate note, section Before and after the redraw), give the following. A pick must keep "
+        "a matching reserve before it is drawn.",
         "",
         *reserve_table(results, enabled),
+        "",
+        "## Drawn cells after extraction",
+        "",
+        "The two picks are drawn as us_lsup_x1 and us_lsupen_x1, and `cells/` holds exactly their devices (the study "
+        "checks this). Their netlists from `signoff extract signoff/central.toml` (in `build/extracted`) run in the "
+        "same edge deck as the schematics, at the same points. The picks were made on the schematics, so wiring "
+        "that the study does not model moves these edges.",
+        "",
+        *extracted_table((pick(results, points), pick(enabled, points)), extracted, points),
         "",
         "## Runs",
         "",
@@ -962,14 +1039,14 @@ def main(argv=None):
             if not saved.is_file():
                 raise BalanceError(f"{saved}: missing, run the study first")
             with open(saved, "rb") as handle:
-                results, enabled, points, counts, stamp, version = pickle.load(handle)
+                results, enabled, extracted, points, counts, stamp, version = pickle.load(handle)
         else:
-            results, enabled, points, counts = study(sweep.MARGIN_TARGET)
+            results, enabled, extracted, points, counts = study(sweep.MARGIN_TARGET)
             stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%a %b %d %H:%M:%S UTC %Y")
             version = sweep.ngspice_version()
             with open(saved, "wb") as handle:
-                pickle.dump((results, enabled, points, counts, stamp, version), handle)
-        write_text(REPORT, report_text(results, enabled, points, counts, stamp, version))
+                pickle.dump((results, enabled, extracted, points, counts, stamp, version), handle)
+        write_text(REPORT, report_text(results, enabled, extracted, points, counts, stamp, version))
         chosen, chosen_enable = pick(results, points), pick(enabled, points)
     except (BalanceError, sweep.SweepError, ngspice.SimulationError) as error:
         print(f"balance: error: {error}", file=sys.stderr)

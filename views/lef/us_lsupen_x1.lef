@@ -6,14 +6,14 @@ MACRO us_lsupen_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN us_lsupen_x1 0 0 ;
-  SIZE 13.920 BY 7.560 ;
+  SIZE 12.960 BY 7.560 ;
   SYMMETRY Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 1.8007 LAYER Metal1 ;
+      ANTENNAGATEAREA 2.7011 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.515 2.650 0.805 3.050 ;
@@ -27,7 +27,7 @@ MACRO us_lsupen_x1
       ANTENNAGATEAREA 0.4050 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.375 5.420 11.665 6.120 ;
+        RECT 9.935 5.900 10.225 6.600 ;
     END
   END EN
   PIN Y
@@ -36,9 +36,10 @@ MACRO us_lsupen_x1
     ANTENNADIFFAREA 0.9928 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.375 1.430 12.780 1.590 ;
-        RECT 11.375 1.430 11.665 3.250 ;
-        RECT 8.310 3.090 12.780 3.250 ;
+        RECT 10.415 0.770 11.690 0.930 ;
+        RECT 10.415 0.770 10.705 2.590 ;
+        RECT 9.550 2.430 11.690 2.590 ;
+        RECT 9.550 2.430 9.710 3.245 ;
     END
   END Y
   PIN VDD
@@ -46,8 +47,8 @@ MACRO us_lsupen_x1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 13.920 4.000 ;
-        RECT 0.310 3.560 0.470 5.380 ;
+        RECT 0.000 3.560 12.960 4.000 ;
+        RECT 0.310 3.560 0.470 5.360 ;
     END
   END VDD
   PIN VDDH
@@ -55,7 +56,7 @@ MACRO us_lsupen_x1
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 5.700 0.460 6.000 3.320 ;
+        RECT 8.190 0.460 8.490 3.320 ;
     END
   END VDDH
   PIN VSS
@@ -63,35 +64,51 @@ MACRO us_lsupen_x1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 13.920 0.220 ;
+        RECT 0.000 -0.220 12.960 0.220 ;
         RECT 2.080 -0.220 2.240 2.580 ;
         RECT 2.950 -0.220 3.110 2.480 ;
         RECT 4.610 -0.220 4.770 2.480 ;
-        RECT 12.960 -0.220 13.120 2.420 ;
-        RECT 12.180 2.260 13.120 2.420 ;
+        RECT 11.920 -0.220 12.080 3.340 ;
+        RECT 11.090 1.600 12.080 1.760 ;
+        RECT 11.150 3.180 12.080 3.340 ;
         RECT 2.080 4.980 2.240 7.780 ;
+        RECT 11.150 5.050 11.865 5.210 ;
+        RECT 11.705 5.050 11.865 7.780 ;
         RECT 2.950 5.080 3.110 7.780 ;
         RECT 4.610 5.080 4.770 7.780 ;
-        RECT 12.130 5.810 12.390 7.780 ;
-        RECT 0.310 6.675 0.470 7.780 ;
-        RECT 0.000 7.340 13.920 7.780 ;
+        RECT 0.310 6.370 0.470 7.780 ;
+        RECT 11.040 6.390 11.865 6.550 ;
+        RECT 0.000 7.340 12.960 7.780 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 3.780 0.860 3.940 3.260 ;
-      RECT 5.700 1.165 6.000 2.785 ;
-      RECT 7.730 1.590 10.700 1.750 ;
-      RECT 7.730 1.590 7.890 2.880 ;
-      RECT 5.700 1.920 7.890 2.080 ;
-      RECT 3.780 3.100 7.570 3.260 ;
+      RECT 5.440 0.860 5.600 3.260 ;
+      RECT 7.080 1.590 9.380 1.750 ;
+      RECT 8.770 1.590 8.930 3.245 ;
+      RECT 6.930 2.370 8.490 2.530 ;
+      RECT 8.190 2.370 8.490 3.090 ;
+      RECT 3.780 3.100 7.740 3.260 ;
+      RECT 7.480 3.100 7.740 3.360 ;
+      RECT 7.660 4.220 10.820 4.380 ;
+      RECT 11.150 4.220 12.315 4.380 ;
+      RECT 11.200 4.220 11.360 4.720 ;
       RECT 3.780 4.300 7.940 4.460 ;
       RECT 3.780 4.300 3.940 6.700 ;
+      RECT 5.440 4.300 5.600 6.700 ;
+      RECT 0.820 4.420 0.980 6.970 ;
+      RECT 8.670 4.560 11.360 4.720 ;
+      RECT 8.670 4.560 8.830 5.580 ;
       RECT 0.820 4.640 3.575 4.800 ;
-      RECT 0.820 4.640 0.980 6.935 ;
-      RECT 5.770 4.775 5.930 6.395 ;
-      RECT 10.440 4.980 13.405 5.140 ;
-      RECT 5.770 5.810 10.700 5.970 ;
+      RECT 7.520 4.640 8.420 4.800 ;
+      RECT 7.520 4.640 7.680 5.970 ;
+      RECT 8.260 4.640 8.420 4.900 ;
+      RECT 9.090 4.980 10.160 5.140 ;
+      RECT 9.950 4.980 10.110 5.720 ;
+      RECT 8.250 5.420 8.830 5.580 ;
+      RECT 9.950 5.560 11.300 5.720 ;
+      RECT 7.520 5.810 9.350 5.970 ;
   END
 END us_lsupen_x1
 

@@ -18,7 +18,7 @@ module us_lsup_x1 (
 `endif
 
     specify
-        (A +=> Y) = (0.346, 0.751);
+        (A +=> Y) = (0.552, 0.476);
     endspecify
 endmodule
 `endcelldefine

@@ -20,8 +20,8 @@ module us_lsupen_x1 (
 `endif
 
     specify
-        (A +=> Y) = (0.380, 0.741);
-        (EN +=> Y) = (0.256, 0.311);
+        (A +=> Y) = (0.604, 0.525);
+        (EN +=> Y) = (0.262, 0.317);
     endspecify
 endmodule
 `endcelldefine

@@ -18,20 +18,17 @@ def run(tmp_path, netlist):
     return {name: value for name, (_, value) in ngspice.printed(log, ["y_v", "x_v"]).items()}
 
 
-# The first inverter of the balanced core switches at a low input level, so whichever way the
-# floating core settles during the VDDH ramp decides Y.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: since the redraw "
-                                                              "with two inverters from xb, the schematic settles with "
-                                                              "xb at VDDH and Y at 3.3 V at tt")
+# With VDD off both pull-downs are off, and the floating core settles during the VDDH ramp
+# with xb at VDDH, which the first inverter takes as high.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: the schematic settles "
+                                                              "with xb at VDDH and Y at 3.3 V at tt")
 def test_the_schematic_output_is_low_with_vdd_off(tmp_path):
     found = run(tmp_path, ROOT / "cells/us_lsup_x1.spice")
     assert found["y_v"] < 0.1 * 3.3, found
 
 
-# With VDD off both pull-downs are off and node x floats, so where it settles depends on the
-# extracted coupling capacitors that carry it through the VDDH ramp.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: in the extracted cell "
-                                                              "node x floats to about 1.6 V and Y sits at about 0.62 V at tt")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: the extracted cell "
+                                                              "settles with xb at VDDH and Y at 3.3 V at tt")
 def test_the_extracted_output_is_low_with_vdd_off(tmp_path, extracted):
     found = run(tmp_path, extracted / "us_lsup_x1.spice")
     assert found["y_v"] < 0.1 * 3.3, found

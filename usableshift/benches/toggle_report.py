@@ -293,7 +293,7 @@ def document(results, corners, specs, before=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m usableshift.benches.toggle_report",
                                      description="Write doc/toggle.md from a signoff run of the toggle bench")
-    parser.add_argument("--run", type=Path, default=Path("build/signoff/toggle"), help="the signoff run's --out folder")
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/central"), help="the signoff run's --out folder")
     parser.add_argument("--limits", type=Path, default=Path("signoff/central.limits.toml"))
     parser.add_argument("--out", type=Path, default=Path("doc/toggle.md"))
     parser.add_argument("--before", type=Path, default=BEFORE,

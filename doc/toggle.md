@@ -3,9 +3,11 @@
 This file is written by `usableshift/benches/toggle_report.py` from the bench's own results (`toggle.csv` in each corner's folder of a signoff run), and each ratio is checked against signoff's `spec/values.csv` of the same run. Edit `benches/toggle/toggle.md.in` and run the generator again rather than editing this file.
 
 ```sh
-signoff run signoff/central.toml -j 2 --out build/signoff/toggle --only spec -v
-.venv/bin/python -m usableshift.benches.toggle_report --run build/signoff/toggle
+signoff run signoff/central.toml
+.venv/bin/python -m usableshift.benches.toggle_report --run build/signoff/central
 ```
+
+The rates below come from a whole run of the first command on the cells and views of the commit that last changed this file.
 
 ## Bench
 
@@ -58,16 +60,16 @@ We measured the effect once at tt, with one edge each way (50 ps source ramp, 10
 
 | Cell | Corner | Ours (MHz) | Bound by | Kit cell | Kit (MHz) | Kit bound by | Ratio | Limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| us_lsup_x1 | tt | 205 | duty | sg13g2_LevelUp | 649 | duty | 0.316 | at least 1 |
-| us_lsup_x1 | ss | 129 | duty | sg13g2_LevelUp | 274 | duty | 0.470 | at least 1 |
-| us_lsup_x1 | ff | 311 | duty | sg13g2_LevelUp | 791 | duty | 0.392 | at least 1 |
-| us_lsup_x1 | ss_skew | 269 | duty | sg13g2_LevelUp | 279 | duty | 0.965 | at least 1 |
-| us_lsup_x1 | sf_skew | 322 | duty | sg13g2_LevelUp | 274 | duty | 1.176 | at least 1 |
-| us_lsupen_x1 | tt | 229 | duty | sg13g2_LevelUp | 649 | duty | 0.352 | at least 1 |
-| us_lsupen_x1 | ss | 141 | duty | sg13g2_LevelUp | 274 | duty | 0.514 | at least 1 |
-| us_lsupen_x1 | ff | 346 | duty | sg13g2_LevelUp | 791 | duty | 0.437 | at least 1 |
-| us_lsupen_x1 | ss_skew | 311 | duty | sg13g2_LevelUp | 279 | duty | 1.114 | at least 1 |
-| us_lsupen_x1 | sf_skew | 352 | duty | sg13g2_LevelUp | 274 | duty | 1.286 | at least 1 |
+| us_lsup_x1 | tt | 1596 | duty | sg13g2_LevelUp | 649 | duty | 2.458 | at least 1 |
+| us_lsup_x1 | ss | 914 | duty | sg13g2_LevelUp | 274 | duty | 3.338 | at least 1 |
+| us_lsup_x1 | ff | 2548 | duty | sg13g2_LevelUp | 791 | duty | 3.220 | at least 1 |
+| us_lsup_x1 | ss_skew | 1358 | duty | sg13g2_LevelUp | 279 | duty | 4.870 | at least 1 |
+| us_lsup_x1 | sf_skew | 1512 | duty | sg13g2_LevelUp | 274 | duty | 5.523 | at least 1 |
+| us_lsupen_x1 | tt | 1219 | duty | sg13g2_LevelUp | 649 | duty | 1.877 | at least 1 |
+| us_lsupen_x1 | ss | 710 | duty | sg13g2_LevelUp | 274 | duty | 2.595 | at least 1 |
+| us_lsupen_x1 | ff | 2054 | duty | sg13g2_LevelUp | 791 | duty | 2.595 | at least 1 |
+| us_lsupen_x1 | ss_skew | 1486 | swing | sg13g2_LevelUp | 279 | duty | 5.328 | at least 1 |
+| us_lsupen_x1 | sf_skew | 1486 | duty | sg13g2_LevelUp | 274 | duty | 5.425 | at least 1 |
 | us_lsdn_x1 | tt | 400 | duty | sg13g2_LevelDown | 289 | duty | 1.382 | at least 1 |
 | us_lsdn_x1 | ss | 237 | duty | sg13g2_LevelDown | 184 | duty | 1.286 | at least 1 |
 | us_lsdn_x1 | ff | 723 | duty | sg13g2_LevelDown | 470 | duty | 1.540 | at least 1 |
@@ -79,14 +81,41 @@ We measured the effect once at tt, with one edge each way (50 ps source ramp, 10
 | us_isolo_x1 | ss_skew | 2890 | duty | sg13g2_and2_1 | 3162 | swing+duty | 0.914 | at least 0.9 |
 | us_isolo_x1 | sf_skew | 3398 | duty | sg13g2_and2_1 | 3652 | duty | 0.931 | at least 0.9 |
 
-The up-shifters' fall is much slower than their rise (751 against 346 ps for us_lsup_x1 at tt in `views/verilog`), so their duty leaves the window long before their output stops swinging.
+At most corners the duty window binds our cells and the kit cells alike, so a cell's rate follows the difference between its rise and fall delays more than the delays themselves.
+
+## Before and after the redraw
+
+us_lsup_x1 and us_lsupen_x1 were redrawn with balanced edges (`studies/lsup_sizing/balance.md`). As first drawn, their fall waited for the weak load to charge the core node and took about twice their rise, so the duty left the window early. They now take Y from the other core node through two stages, the first of which switches low. The rates before the redraw come from the run `signoff run signoff/central.toml -j 2 --out build/signoff/before --only spec` at commit af58640, on the cells as drawn before the redraw, saved in `benches/toggle/rates_before_redraw.csv` by this generator's `--save`. The rates after come from the run named at the top of this file.
+
+| Cell | Corner | Before (MHz) | Before ratio | After (MHz) | After ratio | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| us_lsup_x1 | tt | 205 | 0.316 | 1596 | 2.458 | at least 1 |
+| us_lsup_x1 | ss | 129 | 0.470 | 914 | 3.338 | at least 1 |
+| us_lsup_x1 | ff | 311 | 0.392 | 2548 | 3.220 | at least 1 |
+| us_lsup_x1 | ss_skew | 269 | 0.965 | 1358 | 4.870 | at least 1 |
+| us_lsup_x1 | sf_skew | 322 | 1.176 | 1512 | 5.523 | at least 1 |
+| us_lsupen_x1 | tt | 229 | 0.352 | 1219 | 1.877 | at least 1 |
+| us_lsupen_x1 | ss | 141 | 0.514 | 710 | 2.595 | at least 1 |
+| us_lsupen_x1 | ff | 346 | 0.437 | 2054 | 2.595 | at least 1 |
+| us_lsupen_x1 | ss_skew | 311 | 1.114 | 1486 | 5.328 | at least 1 |
+| us_lsupen_x1 | sf_skew | 352 | 1.286 | 1486 | 5.425 | at least 1 |
+| us_lsdn_x1 | tt | 400 | 1.382 | 400 | 1.382 | at least 1 |
+| us_lsdn_x1 | ss | 237 | 1.286 | 237 | 1.286 | at least 1 |
+| us_lsdn_x1 | ff | 723 | 1.540 | 723 | 1.540 | at least 1 |
+| us_lsdn_x1 | ss_skew | 168 | 1.334 | 168 | 1.334 | at least 1 |
+| us_lsdn_x1 | sf_skew | 300 | 1.512 | 300 | 1.512 | at least 1 |
+| us_isolo_x1 | tt | 4532 | 0.947 | 4532 | 0.947 | at least 0.9 |
+| us_isolo_x1 | ss | 2738 | 0.931 | 2738 | 0.931 | at least 0.9 |
+| us_isolo_x1 | ff | 6612 | 0.947 | 6612 | 0.947 | at least 0.9 |
+| us_isolo_x1 | ss_skew | 2890 | 0.914 | 2890 | 0.914 | at least 0.9 |
+| us_isolo_x1 | sf_skew | 3398 | 0.931 | 3398 | 0.931 | at least 0.9 |
 
 ## Lowest rate over the corners
 
 | Cell | Lowest rate (MHz) | Corner |
 | --- | --- | --- |
-| us_lsup_x1 | 129 | ss |
-| us_lsupen_x1 | 141 | ss |
+| us_lsup_x1 | 914 | ss |
+| us_lsupen_x1 | 710 | ss |
 | us_lsdn_x1 | 168 | ss_skew |
 | us_isolo_x1 | 2738 | ss |
 | sg13g2_LevelUp | 274 | ss |
@@ -95,24 +124,20 @@ The up-shifters' fall is much slower than their rise (751 against 346 ps for us_
 
 ## Misses
 
-| Row | Cell | Limit | Corners missed | Lowest ratio | Its corner |
-| --- | --- | --- | --- | --- | --- |
-| lsup_toggle | us_lsup_x1 | at least 1 | tt, ss, ff, ss_skew | 0.316 | tt |
-| lsupen_toggle | us_lsupen_x1 | at least 1 | tt, ss, ff | 0.352 | tt |
-| lsup_toggle_stretch (stretch, gates nothing) | us_lsup_x1 | at least 2 | tt, ss, ff, ss_skew, sf_skew | 0.316 | tt |
+Every binding toggle row is met at every corner.
 
-Each binding row that is missed stands in `signoff/pending` as `central:spec:ROW` with its lowest ratio and corner. The up-shifters miss because of their unbalanced edges. Balanced edges for us_lsup_x1 and us_lsupen_x1 come in step 7 of the order of work, and the cells are not changed here.
+Each binding row that is missed stands in `signoff/pending` as `central:spec:ROW` with its lowest ratio and corner.
 
 ## Run count and time
 
 | Corner | Runs | Core-minutes |
 | --- | --- | --- |
-| tt | 77 | 0.75 |
-| ss | 77 | 0.79 |
-| ff | 77 | 0.69 |
-| ss_skew | 77 | 0.75 |
-| sf_skew | 77 | 0.68 |
-| all | 385 | 3.65 |
+| tt | 77 | 0.78 |
+| ss | 77 | 0.88 |
+| ff | 77 | 0.75 |
+| ss_skew | 77 | 0.80 |
+| sf_skew | 77 | 0.77 |
+| all | 385 | 3.98 |
 
 The core-minutes are the CPU time of the ngspice processes that the bench started, as the operating system counts it for child processes. The bench's own Python process is not counted. Started with nothing to do it takes about 1.1 s of CPU, so it adds under 0.1 core-minutes over the five corners. The plan allows about 10 core-minutes for the bench.
 

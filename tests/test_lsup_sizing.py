@@ -255,31 +255,61 @@ def test_main_refuses_garbled_core(capsys):
 
 
 # DRAWN NETLISTS
-def test_drawn_lsup_reads_core_and_inverters():
+def test_drawn_lsup_reads_core_and_both_stages():
     core = sweep.drawn_lsup(CASES / "lsup_good.spice")
-    assert core.pulldown == sweep.Pulldown(1.8, 2)
-    assert core.load == sweep.Load(0.3, 0.8)
-    assert core.input_inverter == (sweep.Device(0.55, 0.13), sweep.Device(0.84, 0.13))
+    assert core.pulldown == sweep.Pulldown(1.8, 3)
+    assert core.load == sweep.Load(0.3, 0.45)
+    assert core.input_inverter == (sweep.Device(0.825, 0.13), sweep.Device(1.26, 0.13))
+    assert core.first_inverter == (sweep.Device(0.7, 0.45), sweep.Device(0.3, 0.4))
     assert core.output_inverter == (sweep.Device(0.74, 0.45, 2), sweep.Device(1.44, 0.4))
 
 
-def test_drawn_lsup_round_trips_through_netlist():
-    core = sweep.drawn_lsup(CASES / "lsup_good.spice")
-    sweep.check_committed(CASES / "lsup_good.spice", sweep.lsup_netlist(core))
+def test_committed_lsup_passes_the_redrawn_cell():
+    core = sweep.committed_lsup(CASES / "lsup_good.spice")
+    assert (core.pulldown, core.load) == sweep.BALANCE_CORE
+
+
+def test_committed_width_with_trailing_zero_passes():
+    drawn = sweep.drawn_lsup(CASES / "lsup_good.spice")
+    sweep.check_committed(CASES / "lsup_trailing_zero.spice", sweep.lsup_netlist(drawn))
+
+
+def test_committed_width_just_past_expected_fails():
+    drawn = sweep.drawn_lsup(CASES / "lsup_good.spice")
+    with pytest.raises(sweep.SweepError, match="line 13: 'XMN4 .*w=0.701u', expected 'XMN4 .*w=0.7u'"):
+        sweep.check_committed(CASES / "lsup_first_wider.spice", sweep.lsup_netlist(drawn))
+
+
+def test_candidate_netlist_takes_y_from_x():
+    drawn = sweep.drawn_lsup(CASES / "lsup_good.spice")
+    candidate = sweep.Core(drawn.pulldown, drawn.load, drawn.input_inverter, drawn.output_inverter)
+    _, devices, _ = sweep.parse_netlist(sweep.lsup_netlist(candidate), "candidate")
+    assert devices["XMN4"][0] == ("Y", "x", "VSS", "VSS")
+    assert devices["XMP4"][0] == ("Y", "x", "VDDH", "VDDH")
+    assert "XMN5" not in devices and "XMP5" not in devices
 
 
 @pytest.mark.parametrize("name, message", [
     ("lsup_unequal.spice", "line 8: XMN2 differs from XMN1"),
-    ("lsup_no_load.spice", "no device XMP2"),
+    ("lsup_no_load.spice", "line 17: no device XMP2 before .ends"),
     ("lsup_no_unit.spice", "line 10: XMP1 w=0.3 is not in um"),
     ("lsup_long_pulldown.spice", "line 7: XMN1 l=0.5u, the sweep holds only 0.45 um"),
     ("lsup_wrong_model.spice", "line 4: XMN3 is sg13_hv_nmos, expected sg13_lv_nmos"),
     ("lsup_garbled_fingers.spice", "line 13: XMN4 ng=two is not a finger count"),
+    ("lsup_output_on_x.spice", "line 15: no device XMN5 before .ends"),
+    ("lsup_no_first_inverter.spice", "line 15: no device XMN4 before .ends"),
+    ("lsup_garbled_stage.spice", "line 16: garbled device 'XMN5 Y yb VSS VSS'"),
+    ("lsup_first_from_x.spice", "line 13: 'XMN4 yb x VSS VSS .*', expected 'XMN4 yb xb VSS VSS "),
+    ("lsup_output_from_xb.spice", "line 17: 'XMP5 Y xb VDDH VDDH .*', expected 'XMP5 Y yb VDDH VDDH "),
+    ("lsup_second_output.spice", "line 17: second XMN5, the first is on line 16"),
+    ("lsup_extra_device.spice", "line 18: XMN6 is not expected in this cell"),
+    ("lsup_swapped_pins.spice", r"line 2: '\.subckt us_lsup_x1 A Y VDDH VDD VSS', expected"),
+    ("lsup_no_ends.spice", "no .ends line"),
     ("lsup_absent.spice", "missing"),
 ])
-def test_drawn_lsup_fails_on_bad_netlist(name, message):
+def test_committed_lsup_fails_on_bad_netlist(name, message):
     with pytest.raises(sweep.SweepError, match=message):
-        sweep.drawn_lsup(CASES / name)
+        sweep.committed_lsup(CASES / name)
 
 
 def test_drawn_lsdn_reads_both_inverters():
@@ -291,14 +321,57 @@ def test_committed_netlist_matching_sizes_passes():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("lsdn_wider.spice", "differ from the chosen sizes"),
-    ("lsdn_bulk.spice", "differ from the chosen sizes"),
+    ("lsdn_wider.spice", "line 5: 'XMP1 ab A VDD VDD sg13_hv_pmos l=0.45u ng=2 w=1.4u', expected .*w=1.3u'"),
+    ("lsdn_bulk.spice", "line 5: 'XMP1 ab A VDD VSS .*', expected 'XMP1 ab A VDD VDD "),
     ("lsdn_garbled.spice", "line 7: garbled parameter 'l='"),
     ("lsdn_absent.spice", "missing"),
 ])
 def test_committed_netlist_mismatch_fails(name, message):
     with pytest.raises(sweep.SweepError, match=message):
         sweep.check_committed(CASES / name, sweep.lsdn_netlist(LSDN_THICK, LSDN_THIN))
+
+
+# REPORT PHRASES
+def test_input_inverter_of_buf_1_sizes():
+    assert "has the sizes of" in sweep.input_phrase(sweep.BUF_1_INPUT)
+
+
+def test_input_inverter_scaled_from_buf_1():
+    wider = (sweep.Device(0.825, 0.13), sweep.Device(1.26, 0.13))
+    assert "1.5 times as wide as" in sweep.input_phrase(wider)
+
+
+@pytest.mark.parametrize("inverter", [
+    (sweep.Device(0.825, 0.13), sweep.Device(0.84, 0.13)),
+    (sweep.Device(0.825, 0.13), sweep.Device(1.26, 0.13, 2)),
+])
+def test_input_inverter_not_scaled_from_buf_1(inverter):
+    assert "not a scaled copy" in sweep.input_phrase(inverter)
+
+
+def delays(rise, fall):
+    results = sweep.parse_tran(read("tran_good.out"), "tran_good.out")
+    results["rise_delay"] = rise
+    results["fall_delay"] = fall
+    return results
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_widest_skew_takes_largest_difference_in_either_order(order):
+    points = [COLD, HOT]
+    found = [delays(400e-12, 352e-12), delays(400e-12, 451e-12)]
+    tran = {points[i]: found[i] for i in order}
+    point, skew = sweep.widest_skew(tran)
+    assert point == HOT and skew == pytest.approx(-51e-12)
+    found = [delays(400e-12, 348e-12), delays(400e-12, 451e-12)]
+    tran = {points[i]: found[i] for i in order}
+    point, skew = sweep.widest_skew(tran)
+    assert point == COLD and skew == pytest.approx(52e-12)
+
+
+def test_widest_skew_fails_on_no_points():
+    with pytest.raises(sweep.SweepError):
+        sweep.widest_skew({})
 
 
 # DRAIN SWEEP DATA

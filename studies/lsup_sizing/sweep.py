@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 STUDY = Path(__file__).resolve().parent
@@ -17,7 +17,7 @@ RUN = ROOT / "build" / "lsup_sizing"
 REPORT = STUDY / "report.md"
 LSUP_CELL = ROOT / "cells" / "us_lsup_x1.spice"
 LSDN_CELL = ROOT / "cells" / "us_lsdn_x1.spice"
-COMMAND = "python3 studies/lsup_sizing/sweep.py"
+COMMAND = ".venv/bin/python studies/lsup_sizing/sweep.py"
 
 WORKERS = 2
 TIMEOUT = 600
@@ -88,7 +88,7 @@ LOAD_LENGTHS = (0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6
 BATCH = 16
 
 # PROBE FIGURES
-# Pull-down 1.0/0.45 and load 0.3/0.45 at VDD 1.08 V, VDDH 3.6 V, from doc/skew_probe.md.
+# Pull-down 1.0/0.45 and load 0.3/0.45 at VDD 1.08 V, VDDH 3.6 V, from the Skew probe note, section Results.
 PROBE = {
     ("mos_ss", -40): (32.86, 68.59),
     ("mos_ss", 25): (27.26, 59.11),
@@ -97,6 +97,9 @@ PROBE = {
     ("mos_sf", 25): (32.43, 80.02),
     ("mos_sf", 125): (26.89, 62.61),
 }
+PROBE_PULLDOWN_WIDTH = 1.0
+PROBE_LOAD_WIDTH = 0.3
+PROBE_LOAD_LENGTH = 0.45
 PROBE_TOLERANCE = 0.006
 SWEEP_TOLERANCE = 0.002
 FINGER_TOLERANCE = 0.03
@@ -395,6 +398,14 @@ class Core:
     load: Load
     input_inverter: tuple
     output_inverter: tuple
+    first_inverter: tuple = None  # from xb to yb; without it Y is taken from x, as in the first drawing
+
+
+# First stage of the kit's sg13g2_buf_1 netlist
+BUF_1_INPUT = (Device(0.55, 0.13), Device(0.84, 0.13))
+
+# us_lsup_x1's pick in the balance study, whose core the redrawn cell carries
+BALANCE_CORE = (Pulldown(1.8, 3), Load(0.3, 0.45))
 
 
 def device_line(name, drain, gate, source, bulk, model, device):
@@ -404,9 +415,17 @@ def device_line(name, drain, gate, source, bulk, model, device):
     )
 
 
+def thick_inverter(comment, index, output, node, devices):
+    n, p = devices
+    return [
+        f"* {comment}",
+        device_line(f"XMN{index}", output, node, "VSS", "VSS", "sg13_hv_nmos", n),
+        device_line(f"XMP{index}", output, node, "VDDH", "VDDH", "sg13_hv_pmos", p),
+    ]
+
+
 def lsup_netlist(core):
     input_n, input_p = core.input_inverter
-    output_n, output_p = core.output_inverter
     pull = Device(core.pulldown.width, PULLDOWN_LENGTH, core.pulldown.fingers)
     load = Device(core.load.width, core.load.length)
     lines = [
@@ -421,11 +440,13 @@ def lsup_netlist(core):
         "* cross-coupled loads",
         device_line("XMP1", "x", "xb", "VDDH", "VDDH", "sg13_hv_pmos", load),
         device_line("XMP2", "xb", "x", "VDDH", "VDDH", "sg13_hv_pmos", load),
-        "* output inverter",
-        device_line("XMN4", "Y", "x", "VSS", "VSS", "sg13_hv_nmos", output_n),
-        device_line("XMP4", "Y", "x", "VDDH", "VDDH", "sg13_hv_pmos", output_p),
-        ".ends us_lsup_x1",
     ]
+    if core.first_inverter is None:
+        lines += thick_inverter("output inverter", 4, "Y", "x", core.output_inverter)
+    else:
+        lines += thick_inverter("first inverter, from xb", 4, "yb", "xb", core.first_inverter)
+        lines += thick_inverter("output inverter", 5, "Y", "yb", core.output_inverter)
+    lines.append(".ends us_lsup_x1")
     return "\n".join(lines) + "\n"
 
 
@@ -453,13 +474,19 @@ def parse_netlist(text, source):
         if not fields or fields[0].startswith("*"):
             continue
         keyword = fields[0].lower()
-        if keyword == ".subckt":
-            header = tuple(fields[1:])
-        elif keyword == ".ends":
-            continue
+        if keyword in (".subckt", ".ends"):
+            if keyword in line_numbers:
+                raise SweepError(f"{source}: line {line_number}: second {keyword} line")
+            line_numbers[keyword] = line_number
+            if keyword == ".subckt":
+                header = tuple(fields[1:])
         elif keyword.startswith("x"):
             if len(fields) < 6:
                 raise SweepError(f"{source}: line {line_number}: garbled device '{line.strip()}'")
+            if fields[0] in devices:
+                raise SweepError(
+                    f"{source}: line {line_number}: second {fields[0]}, the first is on line {line_numbers[fields[0]]}"
+                )
             parameters = {}
             for field in fields[6:]:
                 key, equals, value = field.partition("=")
@@ -472,6 +499,8 @@ def parse_netlist(text, source):
             raise SweepError(f"{source}: line {line_number}: unexpected '{line.strip()}'")
     if header is None:
         raise SweepError(f"{source}: no .subckt line")
+    if ".ends" not in line_numbers:
+        raise SweepError(f"{source}: no .ends line")
     return header, devices, line_numbers
 
 
@@ -481,19 +510,56 @@ def read_netlist(path):
     return parse_netlist(path.read_text(), path)
 
 
+def device_text(name, device):
+    nodes, model, parameters = device
+    return " ".join([name, *nodes, model] + [f"{key}={value}" for key, value in parameters])
+
+
+def parameter_values(parameters):
+    values = {}
+    for key, text in parameters:
+        values[key] = text
+        quantity = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text)
+        if quantity:
+            try:
+                values[key] = (float(quantity.group(1)), quantity.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def same_device(found, expected):
+    # 1.0u and 1u are the same width, so values are compared as numbers with their units
+    return found[:2] == expected[:2] and parameter_values(found[2]) == parameter_values(expected[2])
+
+
 def check_committed(path, expected_text):
     if not path.is_file():
         raise SweepError(f"{path}: missing, expected:\n{expected_text}")
-    committed = parse_netlist(path.read_text(), path)[:2]
-    expected = parse_netlist(expected_text, "chosen sizes")[:2]
-    if committed != expected:
-        raise SweepError(f"{path}: devices differ from the chosen sizes, expected:\n{expected_text}")
+    header, devices, line_numbers = parse_netlist(path.read_text(), path)
+    expected_header, expected_devices, _ = parse_netlist(expected_text, "expected netlist")
+    if header != expected_header:
+        raise SweepError(
+            f"{path}: line {line_numbers['.subckt']}: '.subckt {' '.join(header)}', "
+            f"expected '.subckt {' '.join(expected_header)}'"
+        )
+    for name, expected in expected_devices.items():
+        if name not in devices:
+            raise SweepError(f"{path}: line {line_numbers['.ends']}: no device {name} before .ends")
+        if not same_device(devices[name], expected):
+            raise SweepError(
+                f"{path}: line {line_numbers[name]}: '{device_text(name, devices[name])}', "
+                f"expected '{device_text(name, expected)}'"
+            )
+    for name in devices:
+        if name not in expected_devices:
+            raise SweepError(f"{path}: line {line_numbers[name]}: {name} is not expected in this cell")
 
 
 def drawn_device(netlist, name, model, source):
     _, devices, line_numbers = netlist
     if name not in devices:
-        raise SweepError(f"{source}: no device {name}")
+        raise SweepError(f"{source}: line {line_numbers['.ends']}: no device {name} before .ends")
     line = line_numbers[name]
     _, found_model, parameters = devices[name]
     if found_model != model:
@@ -523,9 +589,13 @@ def drawn_lsup(path):
     )
     pull, other_pull = (drawn_device(netlist, name, "sg13_hv_nmos", path) for name in ("XMN1", "XMN2"))
     load, other_load = (drawn_device(netlist, name, "sg13_hv_pmos", path) for name in ("XMP1", "XMP2"))
-    output_inverter = (
+    first_inverter = (
         drawn_device(netlist, "XMN4", "sg13_hv_nmos", path),
         drawn_device(netlist, "XMP4", "sg13_hv_pmos", path),
+    )
+    output_inverter = (
+        drawn_device(netlist, "XMN5", "sg13_hv_nmos", path),
+        drawn_device(netlist, "XMP5", "sg13_hv_pmos", path),
     )
     if pull != other_pull:
         raise SweepError(f"{path}: line {line_numbers['XMN2']}: XMN2 differs from XMN1")
@@ -539,7 +609,13 @@ def drawn_lsup(path):
     if load.fingers != 1:
         raise SweepError(f"{path}: line {line_numbers['XMP1']}: XMP1 has {load.fingers} fingers, the sweep holds only 1")
     pulldown = Pulldown(round(pull.width / pull.fingers, 4), pull.fingers)
-    return Core(pulldown, Load(load.width, load.length), input_inverter, output_inverter)
+    return Core(pulldown, Load(load.width, load.length), input_inverter, output_inverter, first_inverter)
+
+
+def committed_lsup(path):
+    drawn = drawn_lsup(path)
+    check_committed(path, lsup_netlist(drawn))
+    return drawn
 
 
 def drawn_lsdn(path):
@@ -778,8 +854,8 @@ def cross_checks(table, pulldowns, loads, chosen, worst_point):
     findings = {}
 
     # probe figures
-    probe_pulldown = pulldowns.index(Pulldown(1.0, 1))
-    probe_load = loads.index(Load(0.3, 0.45))
+    probe_pulldown = pulldowns.index(Pulldown(PROBE_PULLDOWN_WIDTH, 1))
+    probe_load = loads.index(Load(PROBE_LOAD_WIDTH, PROBE_LOAD_LENGTH))
     probe_rows = []
     for point in POINTS[:6]:
         expected_pull, expected_hold = PROBE[(point.hv_section, point.temperature)]
@@ -808,8 +884,8 @@ def cross_checks(table, pulldowns, loads, chosen, worst_point):
     # hand estimate
     probe_pull, probe_hold = PROBE.get((worst_point.hv_section, worst_point.temperature), (None, None))
     if worst_point.name == "ss_skew":
-        hand_pull = probe_pull * pulldown.width / 1.0
-        hand_hold = probe_hold * (load.width / 0.3) * (0.45 / load.length)
+        hand_pull = probe_pull * pulldown.width / PROBE_PULLDOWN_WIDTH
+        hand_hold = probe_hold * (load.width / PROBE_LOAD_WIDTH) * (PROBE_LOAD_LENGTH / load.length)
         findings["hand"] = (hand_pull, hand_hold, operating)
         if relative(operating[0], hand_pull) > HAND_TOLERANCE or relative(operating[1], hand_hold) > HAND_TOLERANCE:
             failures.append(f"hand estimate {hand_pull:.1f}/{hand_hold:.1f} uA against {operating[0]:.1f}/{operating[1]:.1f}")
@@ -868,9 +944,34 @@ def lsup_sizes(core):
         ("XMN1, XMN2", "pull-downs", "sg13_hv_nmos",
          Device(core.pulldown.width, PULLDOWN_LENGTH, core.pulldown.fingers)),
         ("XMP1, XMP2", "cross-coupled loads", "sg13_hv_pmos", Device(core.load.width, core.load.length)),
-        ("XMN4", "output inverter", "sg13_hv_nmos", core.output_inverter[0]),
-        ("XMP4", "output inverter", "sg13_hv_pmos", core.output_inverter[1]),
+        ("XMN4", "first inverter, from xb", "sg13_hv_nmos", core.first_inverter[0]),
+        ("XMP4", "first inverter, from xb", "sg13_hv_pmos", core.first_inverter[1]),
+        ("XMN5", "output inverter, from yb", "sg13_hv_nmos", core.output_inverter[0]),
+        ("XMP5", "output inverter, from yb", "sg13_hv_pmos", core.output_inverter[1]),
     ])
+
+
+def input_phrase(input_inverter):
+    (n, p), (kit_n, kit_p) = input_inverter, BUF_1_INPUT
+    scale = n.width / kit_n.width
+    same_form = (n.length, p.length, n.fingers, p.fingers) == (kit_n.length, kit_p.length, kit_n.fingers, kit_p.fingers)
+    if same_form and abs(p.width / kit_p.width - scale) < 1e-6:
+        if abs(scale - 1) < 1e-6:
+            return "The input inverter has the sizes of the first stage of sg13g2_buf_1."
+        return f"The input inverter is {scale:.3g} times as wide as the first stage of sg13g2_buf_1."
+    return (
+        f"The input inverter is not a scaled copy of the first stage of sg13g2_buf_1 (N {number(kit_n.width)}, "
+        f"P {number(kit_p.width)} um, L {number(kit_n.length)} um)."
+    )
+
+
+def widest_skew(results_by_point):
+    if not results_by_point:
+        raise SweepError("no transients to judge")
+    point, results = max(
+        results_by_point.items(), key=lambda item: abs(item[1]["rise_delay"] - item[1]["fall_delay"])
+    )
+    return point, results["rise_delay"] - results["fall_delay"]
 
 
 def tran_table(rows, first_column):
@@ -903,7 +1004,8 @@ def write_report(context):
     checks = context["checks"]
     lsup_tran = context["lsup_tran"]
     references = context["references"]
-    levelup_fall = references["kit_levelup"]["fall_delay"]
+    levelup = references["kit_levelup"]
+    levelup_fall = levelup["fall_delay"]
     rule_pulldown, rule_load = pulldowns[selection.pair[0]], loads[selection.pair[1]]
     rule_margin = worst(margins(table, *selection.pair))[1]
     least_pair = selection.ranked[0]
@@ -913,6 +1015,8 @@ def write_report(context):
     stuck = sum(bool(level_failures(selection.tt_results[pair], TT.vddh)) for pair in ahead)
     lsup_file = context["lsup_file"]
     drawn = context["drawn"]
+    named = "drawn" if core == drawn else "given"
+    cell_file = LSUP_CELL.relative_to(ROOT)
 
     out = [
         "# us_lsup_x1 sizing sweep",
@@ -928,55 +1032,69 @@ def write_report(context):
         f"and {WORKERS} runs at a time, in {context['minutes']:.1f} min. The decks and ngspice outputs are left in "
         "`build/lsup_sizing`.",
         "",
-        "## Chosen sizes",
+        "## Drawn sizes",
         "",
     ]
     if core == drawn:
-        out.append(f"The sizes are read from `{LSUP_CELL.relative_to(ROOT)}`.")
+        out.append(f"The sizes are read from `{cell_file}`.")
     else:
-        out.append(
-            f"The core was given with `--core`, and the inverters are read from `{LSUP_CELL.relative_to(ROOT)}`."
-        )
+        out.append(f"The core was given with `--core`, and the other devices are read from `{cell_file}`.")
     out.append("")
     out.extend(lsup_sizes(core))
     out += [
         "",
-        "We give up the least gate area for speed. The least-area pairing that reaches "
-        f"{MARGIN_TARGET:g} is {core_phrase(least_pulldown, least_load)}, and it falls in "
-        f"{fmt_time(selection.tt_results[least_pair]['fall_delay'])} ps at tt against "
-        f"{fmt_time(levelup_fall)} ps for sg13g2_LevelUp in the same deck. We therefore take, among the pairings "
-        f"whose margin is at least {MARGIN_TARGET:g} at every point and which switch in the transient at every "
-        f"point, the one with the least gate area whose tt fall delay (A to Y, 10 fF) is at most "
-        f"{fmt_time(FALL_DELAY_LIMIT)} ps, about 10% over sg13g2_LevelUp's. Ties go to fewer fingers, then to the "
-        "larger margin.",
-        "",
+        "Y is taken from xb through two thick inverters, the first from xb to yb and the output inverter from yb to "
+        "Y, a form chosen for balanced edges.",
     ]
-    chosen_fall = lsup_tran[TT]["fall_delay"]
-    if (rule_pulldown, rule_load) == (pulldown, load):
-        out.append(
-            f"On the swept grid the rule picks this core (worst margin {worst_margin:.3f}, tt fall "
-            f"{fmt_time(chosen_fall)} ps)."
+    balance_core = core_phrase(*BALANCE_CORE)
+    if (drawn.pulldown, drawn.load) == BALANCE_CORE:
+        out[-1] += (
+            " The drawn core is the pick of the balance study (Balanced edges for us_lsup_x1 and us_lsupen_x1, "
+            f"section us_lsup_x1 trade-off and pick), {balance_core}."
         )
     else:
-        area_step = core_area(pulldown, load) - core_area(rule_pulldown, rule_load)
-        out.append(
-            f"On the swept grid the rule picks {core_phrase(rule_pulldown, rule_load)} (worst margin "
-            f"{rule_margin:.3f}, tt fall {fmt_time(selection.tt_results[selection.pair]['fall_delay'])} ps). "
-            + (
-                f"The drawn cell has {core_phrase(pulldown, load)} instead (worst margin {worst_margin:.3f}, tt fall "
-                f"{fmt_time(chosen_fall)} ps), "
-                if core == drawn else
-                f"The core given with `--core` is {core_phrase(pulldown, load)} (worst margin {worst_margin:.3f}, "
-                f"tt fall {fmt_time(chosen_fall)} ps), "
-            )
-            + f"with {abs(area_step):.2f} um2 {'more' if area_step >= 0 else 'less'} gate than the rule's pick. The "
-            "margins, transients and cross-checks below are for the "
-            + ("drawn core, which sweep.py takes by default (`--core` names another)." if core == drawn else
-               "core given with `--core`.")
+        out[-1] += (
+            " The drawn core is not the pick of the balance study (Balanced edges for us_lsup_x1 and us_lsupen_x1, "
+            f"section us_lsup_x1 trade-off and pick), which has {balance_core}."
         )
     out += [
         "",
-        "The input inverter has the sizes of the first stage of sg13g2_buf_1. Widths in the netlists are totals over "
+        "The first drawing took Y from x through one inverter, and its core came from the least-area rule below. "
+        "That rule belongs to the first drawing and no longer sets the drawn core. We keep it to show what the swept "
+        "grid gives for that form. Its candidate cells take Y from x through an inverter with the drawn output "
+        "inverter's sizes, after the drawn input inverter.",
+        "",
+        f"The least-area pairing that reaches {MARGIN_TARGET:g} is {core_phrase(least_pulldown, least_load)}, and "
+        f"with Y from x it falls in {fmt_time(selection.tt_results[least_pair]['fall_delay'])} ps at tt against "
+        f"{fmt_time(levelup_fall)} ps for sg13g2_LevelUp in the same deck. The rule therefore takes, among the "
+        f"pairings whose margin is at least {MARGIN_TARGET:g} at every point and which switch in the transient at "
+        "every point, the one with the least gate area whose tt fall delay (A to Y, 10 fF) is at most "
+        f"{fmt_time(FALL_DELAY_LIMIT)} ps, {100 * (FALL_DELAY_LIMIT / levelup_fall - 1):.0f}% over "
+        "sg13g2_LevelUp's. Ties go to fewer fingers, then to the larger margin. On the swept grid it picks "
+        f"{core_phrase(rule_pulldown, rule_load)} (worst margin {rule_margin:.3f}, tt fall "
+        f"{fmt_time(selection.tt_results[selection.pair]['fall_delay'])} ps).",
+        "",
+    ]
+    area_step = core_area(pulldown, load) - core_area(rule_pulldown, rule_load)
+    if core == drawn:
+        subject = f"The drawn core, {core_phrase(pulldown, load)},"
+    else:
+        subject = f"The core given with `--core`, {core_phrase(pulldown, load)},"
+    if (rule_pulldown, rule_load) == (pulldown, load):
+        out.append(f"{subject} is the rule's pick.")
+    else:
+        out.append(
+            f"{subject} has {abs(area_step):.2f} um2 {'more' if area_step >= 0 else 'less'} gate than the rule's "
+            f"pick and a worst margin of {worst_margin:.3f}, at {worst_point.label}."
+        )
+    out[-1] += (
+        " The margins, transients and cross-checks below are for the "
+        + ("drawn core, which sweep.py takes by default (`--core` names another)." if core == drawn else
+           "core given with `--core`.")
+    )
+    out += [
+        "",
+        input_phrase(core.input_inverter) + " Widths in the netlists are totals over "
         "all fingers, as in the kit's standard-cell netlists (sg13g2_buf_4 has w=2.96u with ng=4). The kit's LVS "
         "reader takes `w` times `m` as the width and does not use `ng`, and its default simplification combines "
         "parallel fingers in the layout, so the total width is what LVS compares. "
@@ -1000,7 +1118,7 @@ def write_report(context):
         )
     out += [
         "",
-        "## Margin of the chosen core",
+        f"## Margin of the {named} core",
         "",
         "| Point | Section | VDD (V) | VDDH (V) | Temperature (C) | Pull-down (uA) | Load (uA) | Margin |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
@@ -1019,8 +1137,15 @@ def write_report(context):
         "",
         f"The worst margin is {worst_margin:.3f}, at {worst_point.label}. For this core the lowest ss_skew margin is "
         f"{skew[harder]:.3f} with `{harder}` and {skew[easier]:.3f} with `{easier}`, so `{harder}` is the harder "
-        "section. The worst points in the trade-off table below show that the harder section changes with the load "
-        "length, so both stay in every run.",
+        "section.",
+    ]
+    tradeoff_sections = {point.hv_section for _, row_pulldown, point, _, _ in context["tradeoff"] if row_pulldown is not None}
+    if len(tradeoff_sections) > 1:
+        out[-1] += (
+            " The worst points in the trade-off table below show that the harder section changes with the load "
+            "length, so both stay in every run."
+        )
+    out += [
         "",
         "## Sweep",
         "",
@@ -1030,13 +1155,13 @@ def write_report(context):
         f"{', '.join(number(w) for w in LOAD_WIDTHS)} um and L {number(LOAD_LENGTHS[0])} to {number(LOAD_LENGTHS[-1])} "
         f"um. That is {grid_pulldowns} pull-downs against {grid_loads} loads. Each device is simulated alone with its "
         "drain held at VDDH/2 by a voltage source (`core_dc.sp.in`), so every pairing's margin is the ratio of two "
-        "operating-point currents. Candidate cells use the drawn inverters.",
+        "operating-point currents. Candidate cells take Y from x, as the first drawing did.",
         "",
         ranking_phrase(len(selection.ranked), len(ahead), slow, stuck, len(selection.rejected)),
         "",
     ]
     if (pulldown_index >= grid_pulldowns) or (load_index >= grid_loads):
-        out += ["The chosen core is not on the swept grid and was added to the sweep for its currents.", ""]
+        out += [f"The {named} core is not on the swept grid and was added to the sweep for its currents.", ""]
     if selection.rejected:
         out += ["Smaller cores that were fast enough at tt but failed the transient elsewhere:", ""]
         for (rejected_pulldown, rejected_load), failures in selection.rejected:
@@ -1047,9 +1172,9 @@ def write_report(context):
             )
         out.append("")
     out += [
-        "The price of the long load is the fall of Y, which waits for x to be charged through the load. For each "
-        f"load length at W {number(LOAD_WIDTHS[0])} um the table gives the smallest pull-down that reaches "
-        f"{MARGIN_TARGET:g}, and the delays of that cell (10 fF) at tt and ss.",
+        "With Y from x, the price of the long load is the fall of Y, which waits for x to be charged through the "
+        f"load. For each load length at W {number(LOAD_WIDTHS[0])} um the table gives the smallest pull-down that "
+        f"reaches {MARGIN_TARGET:g}, and the delays of that candidate cell (Y from x, 10 fF) at tt and ss.",
         "",
         "| Load W/L (um) | Pull-down W (um) | Fingers | Worst margin | Worst point | Gate area (um2) | "
         "tt rise/fall delay (ps) | ss rise/fall delay (ps) |",
@@ -1082,16 +1207,26 @@ def write_report(context):
         "",
     ]
     out.extend(tran_table([(p.label, r, p.vddh) for p, r in lsup_tran.items()], "Point"))
-    slowest = max(lsup_tran.items(), key=lambda item: item[1]["fall_delay"])
-    skewed = max(lsup_tran.items(), key=lambda item: item[1]["fall_delay"] - item[1]["rise_delay"])
-    skew_time = skewed[1]["fall_delay"] - skewed[1]["rise_delay"]
+    slowest_rise = max(lsup_tran.items(), key=lambda item: item[1]["rise_delay"])
+    slowest_fall = max(lsup_tran.items(), key=lambda item: item[1]["fall_delay"])
+    skewed_point, skew_time = widest_skew(lsup_tran)
+    later = "rise" if skew_time > 0 else "fall"
     out += [
         "",
-        f"The fall delay is the long one (up to {fmt_time(slowest[1]['fall_delay'])} ps, at {slowest[0].label}). "
-        f"At tt it is {fmt_time(chosen_fall)} ps against {fmt_time(levelup_fall)} ps for sg13g2_LevelUp. The fall "
-        f"delay exceeds the rise delay by up to {fmt_time(skew_time)} ps (at {skewed[0].label}). Y's duty cycle moves "
-        f"from A's by that time over the period, so a 40% to 60% duty window alone needs a period of at least "
-        f"{10 * skew_time * 1e9:.1f} ns there ({1 / (10 * skew_time) / 1e6:.0f} MHz).",
+        f"At tt Y rises in {fmt_time(lsup_tran[TT]['rise_delay'])} ps and falls in "
+        f"{fmt_time(lsup_tran[TT]['fall_delay'])} ps, against {fmt_time(levelup['rise_delay'])} and "
+        f"{fmt_time(levelup_fall)} ps for sg13g2_LevelUp. The longest rise delay is "
+        f"{fmt_time(slowest_rise[1]['rise_delay'])} ps (at {slowest_rise[0].label}) and the longest fall delay "
+        f"{fmt_time(slowest_fall[1]['fall_delay'])} ps (at {slowest_fall[0].label}).",
+    ]
+    if skew_time:
+        out[-1] += (
+            f" The two delays differ most at {skewed_point.label}, where the {later} is {fmt_time(abs(skew_time))} ps "
+            "later. Y's duty cycle moves from A's by that time over the period, so a 40% to 60% duty window alone "
+            f"needs a period of at least {10 * abs(skew_time) * 1e9:.2f} ns there "
+            f"({1 / (10 * abs(skew_time)) / 1e6:.0f} MHz)."
+        )
+    out += [
         "",
         "Kit references from the same deck at tt: sg13g2_buf_1 (Y and its thresholds at VDD) and sg13g2_LevelUp.",
         "",
@@ -1105,8 +1240,9 @@ def write_report(context):
         "",
         "## Cross-checks",
         "",
-        "The sweep holds the probe's devices (pull-down 1.0/0.45 um, load 0.3/0.45 um), whose currents must match "
-        "doc/skew_probe.md:",
+        f"The sweep holds the probe's devices (pull-down {PROBE_PULLDOWN_WIDTH:.1f}/{number(PULLDOWN_LENGTH)} um, "
+        f"load {number(PROBE_LOAD_WIDTH)}/{number(PROBE_LOAD_LENGTH)} um), whose currents must match the Skew probe "
+        "note (section Results):",
         "",
         "| Section | Temperature (C) | Pull-down, probe (uA) | Pull-down, sweep (uA) | Load, probe (uA) | "
         "Load, sweep (uA) |",
@@ -1120,8 +1256,8 @@ def write_report(context):
     out += [
         "",
         f"A second deck (`cross_dc.sp.in`) sweeps one drain node from 0 to VDDH in 0.05 V steps at the worst point "
-        f"({sweep_point.label}). The node feeds, each through its own zero-volt meter, the chosen pull-down, one of "
-        f"its fingers alone, the same total width split into {2 * pulldown.fingers} fingers, and the chosen load. "
+        f"({sweep_point.label}). The node feeds, each through its own zero-volt meter, the {named} pull-down, one of "
+        f"its fingers alone, the same total width split into {2 * pulldown.fingers} fingers, and the {named} load. "
         "The data file is read on its own, and the row at VDDH/2 is compared with the operating points.",
         "",
         "| Quantity | Operating points | Drain sweep |",
@@ -1149,7 +1285,7 @@ def write_report(context):
             f"the pull-down and by W/L for the load give {hand_pull:.1f} and {hand_hold:.1f} uA, a margin of "
             f"{hand_pull / hand_hold:.2f} against {operating[0] / operating[1]:.3f} from the sweep.",
         ]
-        if operating[1] > hand_hold:
+        if operating[1] > hand_hold and load.length > PROBE_LOAD_LENGTH:
             out[-1] += (
                 " The load carries more than 1/L predicts, as expected when velocity saturation holds back the short "
                 "probe load more than the long one."
@@ -1220,13 +1356,13 @@ def main(argv=None):
     try:
         prepare_run()
         version = ngspice_version()
-        drawn = drawn_lsup(LSUP_CELL)
-        check_committed(LSUP_CELL, lsup_netlist(drawn))
+        drawn = committed_lsup(LSUP_CELL)
         thick, thin = drawn_lsdn(LSDN_CELL)
         check_committed(LSDN_CELL, lsdn_netlist(thick, thin))
         core = drawn
         if arguments.core:
-            core = Core(*arguments.core, drawn.input_inverter, drawn.output_inverter)
+            pulldown, load = arguments.core
+            core = replace(drawn, pulldown=pulldown, load=load)
         inverters = (core.input_inverter, core.output_inverter)
 
         pulldowns = pulldown_candidates()

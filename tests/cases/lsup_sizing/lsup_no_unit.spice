@@ -9,7 +9,10 @@ XMN2 xb an VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2
 * cross-coupled loads
 XMP1 x xb VDDH VDDH sg13_hv_pmos w=0.3 l=0.8u ng=1
 XMP2 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.8u ng=1
+* first inverter, from xb
+XMN4 yb xb VSS VSS sg13_hv_nmos w=0.7u l=0.45u ng=1
+XMP4 yb xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
 * output inverter
-XMN4 Y x VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=2
-XMP4 Y x VDDH VDDH sg13_hv_pmos w=1.44u l=0.4u ng=1
+XMN5 Y yb VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=2
+XMP5 Y yb VDDH VDDH sg13_hv_pmos w=1.44u l=0.4u ng=1
 .ends us_lsup_x1

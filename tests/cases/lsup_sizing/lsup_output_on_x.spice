@@ -1,0 +1,15 @@
+* us_lsup_x1: Y = A, from a VDD-level input to a VDDH-level output
+.subckt us_lsup_x1 A Y VDD VDDH VSS
+* input inverter
+XMN3 an A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XMP3 an A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
+* pull-downs
+XMN1 x A VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2
+XMN2 xb an VSS VSS sg13_hv_nmos w=3.6u l=0.45u ng=2
+* cross-coupled loads
+XMP1 x xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.8u ng=1
+XMP2 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.8u ng=1
+* output inverter
+XMN4 Y x VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=2
+XMP4 Y x VDDH VDDH sg13_hv_pmos w=1.44u l=0.4u ng=1
+.ends us_lsup_x1

@@ -1059,10 +1059,10 @@ def write_report(context):
         )
     out += [
         "",
-        "The first drawing took Y from x through one inverter, and its core came from the least-area rule below. "
-        "That rule belongs to the first drawing and no longer sets the drawn core. We keep it to show what the swept "
-        "grid gives for that form. Its candidate cells take Y from x through an inverter with the drawn output "
-        "inverter's sizes, after the drawn input inverter.",
+        "The first drawing took Y from x through one inverter, and the least-area rule below was written to size "
+        "its core. That rule belongs to the first drawing and no longer sets the drawn core. We keep it to show what "
+        "the swept grid gives for that form. Its candidate cells take Y from x through an inverter with the drawn "
+        "output inverter's sizes, after the drawn input inverter.",
         "",
         f"The least-area pairing that reaches {MARGIN_TARGET:g} is {core_phrase(least_pulldown, least_load)}, and "
         f"with Y from x it falls in {fmt_time(selection.tt_results[least_pair]['fall_delay'])} ps at tt against "
@@ -1175,6 +1175,14 @@ def write_report(context):
         "With Y from x, the price of the long load is the fall of Y, which waits for x to be charged through the "
         f"load. For each load length at W {number(LOAD_WIDTHS[0])} um the table gives the smallest pull-down that "
         f"reaches {MARGIN_TARGET:g}, and the delays of that candidate cell (Y from x, 10 fF) at tt and ss.",
+    ]
+    if any((row_pulldown, row_load) == (pulldown_index, load_index)
+           for row_load, row_pulldown, _, _, _ in context["tradeoff"]):
+        out[-1] += (
+            f" The {named} core is the row for {number(load.width)}/{number(load.length)} um loads, here with Y "
+            "from x."
+        )
+    out += [
         "",
         "| Load W/L (um) | Pull-down W (um) | Fingers | Worst margin | Worst point | Gate area (um2) | "
         "tt rise/fall delay (ps) | ss rise/fall delay (ps) |",

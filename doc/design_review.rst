@@ -28,13 +28,13 @@ First review
      - high
      - At the starting sizes (NMOS 1.0/0.45 against PMOS 0.3/0.45) the pull-down gives only about half the load's current at mid-rail at ss_skew, so us_lsup_x1 does not switch. A cell sized to just switch at 125 C still fails at 25 C and -40 C.
      - Sizes come from a schematic sweep at ss_skew over -40, 25 and 125 C that asks for at least twice the load's current from the pull-down at mid-rail. Every up-shifter bench runs at ss_skew over the three temperatures.
-     - The sizing sweep in ``studies/lsup_sizing/`` (report of the run of ``python3 studies/lsup_sizing/sweep.py`` on 19 December 2026) gives the drawn core a lowest margin of 2.46, at ss_skew with ``mos_sf`` and -40 C, and a transient of the drawn netlist switches at every point. The contention bench (``usableshift/benches/contention.py``) holds both sides of the extracted us_lsup_x1 and us_lsupen_x1 at VDDH/2 at all five corners and at -40, 25 and 125 C. In ``signoff run signoff/central.toml`` its lowest margin is 2.460 at sf_skew and -40 C, equal for both cells and both sides, and a unit test (``tests/test_contention.py``) runs the same bench on the schematic at the sweep's worst point and matches the sweep's 2.460 within 1%.
+     - The sizing sweep in ``studies/lsup_sizing/`` (report of the run of ``.venv/bin/python studies/lsup_sizing/sweep.py`` on 20 December 2026) gives the core as redrawn for balanced edges (pull-downs of 5.4 um in three fingers, loads of 0.3/0.45 um) a lowest margin of 2.255, at ss_skew with ``mos_sf`` and 25 C, and a transient of the drawn netlist switches at every point. The contention bench (``usableshift/benches/contention.py``) holds both sides of the extracted us_lsup_x1 and us_lsupen_x1 at VDDH/2 at all five corners and at -40, 25 and 125 C. In the last whole run of ``signoff run signoff/central.toml`` its lowest margin is 2.255 at sf_skew and 25 C, equal for both cells and both sides, and a unit test (``tests/test_contention.py``) runs the same bench on the schematic at the sweep's worst point and matches the sweep's 2.255 within 1%. The first drawing had 2.460 at -40 C.
      - 2 (sweep), 4 (bench)
    * - R3
      - high
      - The first toggle targets lay beyond the kit's own sg13g2_LevelUp, and the narrow duty window alone held the cell well below them. No toggle row could pass, so the cross-cut fault had nothing to break, and logic passed the cut cell.
      - Binding targets are committed after bench runs of the sized cell and of sg13g2_LevelUp. The ss target of us_lsup_x1 lies between the cut cell's rate and the clean cell's. The duty window is 45% to 55% for us_lsupdiff_x2 and 40% to 60% for the other cells. The search starts at 1 MHz, and no pass there is a listed miss. The first targets stay as stretch rows.
-     - The toggle bench (``usableshift/benches/toggle.py``, ``tests/test_toggle.py``) runs sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_and2_1 in the same search as our cells at every corner, with the window of 40% to 60%, and ``doc/toggle.md`` gives its rates from a signoff run. The clean us_lsup_x1 misses the ratio of 1.0 at tt, ss, ff and ss_skew (0.316 at tt), so the ratio rows are listed misses and the cross-cut fault is caught by logic instead (R11). In the faults check of ``signoff run signoff/central.toml`` the cut cell fails logic at every corner.
+     - The toggle bench (``usableshift/benches/toggle.py``, ``tests/test_toggle.py``) runs sg13g2_LevelUp, sg13g2_LevelDown and sg13g2_and2_1 in the same search as our cells at every corner, with the window of 40% to 60%, and ``doc/toggle.md`` gives its rates from a signoff run. As first drawn, the clean us_lsup_x1 missed the ratio of 1.0 at tt, ss, ff and ss_skew (0.316 at tt), so the cross-cut fault is caught by logic instead (R11). Since the redraw with balanced edges both up-shifters meet their rows at every corner (2.46 and 1.88 at tt, their lowest). In the faults check of the last whole run of ``signoff run signoff/central.toml`` the cut cell fails logic.
      - 6
    * - R4
      - high
@@ -100,7 +100,7 @@ Later review (issue 6)
      - ss_skew takes the ss section for both device types, so it weakens the thick PMOS loads too. Contention is worst with slow NMOS against fast PMOS, which is the kit's ``mos_sf`` section of ``cornerMOShv.lib``.
      - The sizing sweep and the contention bench run ss_skew with ``mos_sf`` for the thick devices at VDD = 1.08 V, VDDH = 3.60 V and -40, 25 and 125 C. The limit of 2 is kept.
      - ``benches/skew_probe.sp`` (``doc/skew_probe.md``). Sizing sweep (step 2). Contention bench at ss_skew and sf_skew (step 4).
-     - At the starting sizes the lowest pull-down to load current ratio is 0.461 with ``mos_ss`` and 0.405 with ``mos_sf``, both at 25 C. ``mos_sf`` lowers the ratio by 12% at each temperature. The sizing sweep now runs ss_skew with both sections, and for the drawn core ``mos_sf`` is the harder one (2.46 against 2.59). For loads of 1.3 um and longer ``mos_ss`` is the harder one, so both stay in every run. The contention bench runs both, since the locked ss_skew corner takes ``mos_ss`` and sf_skew takes ``mos_sf`` for every device, and gives the same figures as the sweep at each point (2.594 and 2.460 at -40 C for us_lsup_x1).
+     - At the starting sizes the lowest pull-down to load current ratio is 0.461 with ``mos_ss`` and 0.405 with ``mos_sf``, both at 25 C. ``mos_sf`` lowers the ratio by 12% at each temperature. The sizing sweep now runs ss_skew with both sections, and for the drawn core ``mos_sf`` is the harder one (2.255 against 2.575, both at 25 C). For loads of 1.3 um and longer ``mos_ss`` is the harder one, so both stay in every run. The contention bench runs both, since the locked ss_skew corner takes ``mos_ss`` and sf_skew takes ``mos_sf`` for every device, and gives the same figures as the sweep at each point (2.575 and 2.255 at 25 C for us_lsup_x1).
    * - 3
      - The routed test blocks would get 1.2 V kit buffers on their 3.3 V ports, as the divider would (R6).
      - Both rowtest flows set ``DONT_BUFFER_PORTS = 1``, put dont_touch on the shifters and their 3.3 V nets, instantiate kit buffers on the 1.2 V ports only, and run the port-domain check. They carry the same 'tool:' row for signoff's port-buffer item.
@@ -142,7 +142,7 @@ Review after the first landing
      - high
      - A log grid from 1 MHz needs about 40 runs per search, which at five corners would take about 70 core-minutes.
      - A 2% bisection of about 11 runs in one ngspice process per search, with a coarse time step, and kit references searched once per corner.
-     - The bench prints its run count and core-minutes. In its signoff run it made 77 runs a corner, 385 in all, for 3.65 ngspice core-minutes over the five corners (``doc/toggle.md``).
+     - The bench prints its run count and core-minutes. In the last whole signoff run it made 77 runs a corner, 385 in all, for 3.98 ngspice core-minutes over the five corners (``doc/toggle.md``).
      - 6
    * - R15
      - medium

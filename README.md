@@ -24,7 +24,7 @@ Every item of the plan that is not built yet is a row of `signoff/pending`.
 | us_isolo_x1 | 1.92 x 7.56 | 14.52 |
 | us_lsdn_x1 | 3.84 x 7.56 | 29.03 |
 | us_lsup_x1 | 11.52 x 7.56 | 87.09 |
-| us_lsupen_x1 | 14.88 x 7.56 | 112.49 |
+| us_lsupen_x1 | 12.96 x 7.56 | 97.98 |
 
 The areas are those that `signoff run signoff/central.toml` reported in build/signoff/central/report.json.
 
@@ -32,9 +32,11 @@ us_isolo_x1 has its NAND2 in the lower row and its output inverter in the upper 
 
 us_lsdn_x1 takes the 3.3 V input on a thick inverter in the lower row, with its NMOS below the thin NWell band and its PMOS inside it under one ThickGateOx. A thin inverter in the upper row drives Y.
 
-us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, the thick pull-downs, the VDDH NWell and the thick NMOS of its two output inverters. Each pull-down has three fingers of 1.8 um. In the VDDH NWell the output PMOS lies in the lower row with a horizontal gate, and the two loads stand as columns on its VDDH diffusion row. MP2's gate lies under the VDD rail with its drain on the xb wire, and MP1's drain is on the x wire. An NWell tie strip runs from the lower row under the VDD rail and carries VDDH to the first inverter's PMOS in the upper row. The first inverter takes xb and, with a wide NMOS against a narrow PMOS, switches at a low input level, so that it answers early on the slow rise of xb. The output inverter takes its output yb. The sizes come from the balance study in `studies/lsup_sizing/`. The VDDH pin is a Metal2 bar over the tie strip, kept between the lower VSS rail and the VDD rail. The cell is 24 sites wide.
+us_lsup_x1 is laid out in x as a thin zone (input inverter), a p+ guard ring, the thick pull-downs, the VDDH NWell and the thick NMOS of its two output inverters. Each pull-down has three fingers of 1.8 um. In the VDDH NWell the output PMOS lies in the lower row with a horizontal gate, and the two loads stand as columns on its VDDH diffusion row. MP2's gate lies under the VDD rail with its drain on the xb wire, and MP1's drain is on the x wire. An NWell tie strip runs from the lower row under the VDD rail and carries VDDH to the first inverter's PMOS in the upper row. The first inverter takes xb and, with a wide NMOS against a narrow PMOS, switches at a low input level, so that it answers early on the slow rise of xb. The output inverter takes its output yb. The sizes come from the balance study in `studies/lsup_sizing/balance.md`. The VDDH pin is a Metal2 bar over the tie strip, kept between the lower VSS rail and the VDD rail.
 
-us_lsupen_x1 has the same input stage, guard ring and pull-downs as us_lsup_x1 (drawn by the same code in `usableshift/cells/shifter_core.py`) and loads of the same size, so its core has the same contention margin. Its loads still stand beside a VDDH tie column, as in the first drawing of us_lsup_x1. Its output stage is a thick NOR2 on VDDH of the core node x and ENB, where ENB comes from a small thick inverter on EN in the upper row. EN low turns the series ENB PMOS off and the parallel ENB NMOS on, so Y is held at VSS whatever A and VDD do. The ENB PMOS is 2.64 um wide and the x PMOS 1.44 um, because a wider x PMOS loads node x, which the weak load pulls up, and slows the fall of Y. The cell is 31 sites wide.
+us_lsup_x1 is 24 sites wide, against the 17 to 18 that the plan estimated. Along the cell the thin NWell of the input inverter ends at 1.36 um, the guard ring keeps NW.f1 (0.62 um) from it, and the pull-down Activ starts TGO.b and TGO.a (0.27 um each) further on. The three pull-down fingers make a row 2.79 um wide, which ends at 5.67 um. The VDDH NWell starts NW.d1 (0.62 um) beyond it and encloses its PMOS by NW.c1 (0.62 um), and the PMOS span of 1.62 um is set by the 1.44 um output PMOS. NW.c1 closes the NWell at 9.15 um, and the template's side margin of 2.10 um (NW.b1 of 1.80 um against a kit NWell that reaches 0.30 um into the cell) brings the cell to 11.25 um, which rounds up to 24 sites. Summing the same rules with the pull-downs moved beyond the VDDH NWell gives about 9.81 um (21 sites), but that arrangement is not drawn. Neither sum fits 18 sites (8.64 um).
+
+us_lsupen_x1 has the same input stage, guard ring, pull-downs and loads as us_lsup_x1 (drawn by the same code in `usableshift/cells/shifter_core.py`), so its core has the same contention margin. Its first inverter from xb has a 1.05 um NMOS in two fingers, and its output stage is a thick NOR2 on VDDH of yb and ENB, where ENB comes from a small thick inverter on EN. EN low turns the series ENB PMOS off and the parallel ENB NMOS on, so Y is held at VSS whatever A and VDD do. The ENB PMOS (2.64 um) lies under the VDDH row that carries the two loads, the yb PMOS (1.44 um) stands right of the tie strip, and the NOR2 NMOS sit at the right side. The first inverter and the EN inverter are in the upper row, and a poly jumper takes yb down to the NOR2. A wider yb PMOS would speed the rise of Y but loads yb and slows the fall by more (balance study). The cell is 27 sites wide. The yb PMOS column ends at 9.78 um, the VDDH NWell encloses it by NW.c1 to 10.40 um, and the 0.74 um NOR2 NMOS then needs NW.d1 (0.62 um) from that NWell and 0.92 um from the side (NW.d1 against a neighbour's NWell), 12.68 um in all.
 
 ## Using the library
 
@@ -68,9 +70,9 @@ Delays at tt from `views/verilog` (the Liberty point at a 0.3294 ns input slew a
 | us_isolo_x1 A to Y | 174 | 159 |
 | us_isolo_x1 EN to Y | 173 | 149 |
 | us_lsdn_x1 A to Y | 23 | 489 |
-| us_lsup_x1 A to Y | 346 | 751 |
-| us_lsupen_x1 A to Y | 380 | 741 |
-| us_lsupen_x1 EN to Y | 256 | 311 |
+| us_lsup_x1 A to Y | 552 | 476 |
+| us_lsupen_x1 A to Y | 604 | 525 |
+| us_lsupen_x1 EN to Y | 262 | 317 |
 | sg13g2_buf_1 A to X | 161 | 158 |
 
 us_lsdn_x1's rise is short because its thick input inverter switches near 0.6 V, long before A reaches half of its 3.3 V swing, and at the slowest input slews the table's rise delay is negative. Its fall waits on the thick PMOS, whose gate sees only VDD.
@@ -108,11 +110,11 @@ The figures of the last whole run of `signoff run signoff/central.toml` (build/s
 
 | Figure | tt | ss | ff | ss_skew | sf_skew | Limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| lsupen_y_v (V) | 5.0e-8 | 2.3e-7 | 2.6e-8 | 3.3e-8 | 2.9e-8 | -0.1 to 0.1 |
+| lsupen_y_v (V) | 1.1e-7 | 3.6e-7 | 5.8e-8 | 7.2e-8 | 6.6e-8 | -0.1 to 0.1 |
 | isolo_y_v (V) | 5.4e-8 | 6.5e-7 | 5.2e-8 | 1.1e-9 | 7.1e-9 | -0.1 to 0.1 |
-| margin, least of -40, 25, 125 C | 5.35 | 3.56 | 6.73 | 2.59 | 2.46 | at least 2 |
+| margin, least of -40, 25, 125 C | 4.92 | 3.39 | 6.07 | 2.57 | 2.25 | at least 2 |
 | mismatches | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The margin is lowest at -40 C at every corner, and the two cells and both sides give the same value, because the cores are equal.
+The margin is lowest at 25 C at every corner but ff, where it is lowest at 125 C, and the two cells and both sides give the same value, because the cores are equal. The least, 2.255 at sf_skew and 25 C, is the balance study's figure for the drawn core.
 
-The toggle rates per cell and corner, the lowest rate of each cell and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. us_lsdn_x1 and us_isolo_x1 meet their rows at every corner. us_lsup_x1 meets its row at every corner since its redraw with balanced edges, at 2.46 (tt) to 5.52 (sf_skew) times sg13g2_LevelUp's rate in `signoff run signoff/central.toml --only logic,liberty,arcs,spec` after its resize to the balance study's final pick. In the same run us_lsupen_x1 reaches only 0.55 to 0.84 of that rate at tt, ss and ff, because its fall is much slower than its rise and the duty leaves the window, and this miss is in `signoff/pending` until its edges are balanced. `make toggle-compare` checks the bench once against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`).
+The toggle rates per cell and corner, the lowest rate of each cell, the rates before and after the redraw of the up-shifters and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. Every cell meets its row at every corner. In the last whole run us_lsup_x1 reaches 2.46 (tt) to 5.52 (sf_skew) times sg13g2_LevelUp's rate, so it also meets its stretch row of 2, and us_lsupen_x1 reaches 1.88 (tt) to 5.42 (sf_skew) times. Before the redraw they reached only 0.32 and 0.35 at tt, because their fall took about twice their rise. `make toggle-compare` checks the bench once against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`).

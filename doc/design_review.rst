@@ -148,5 +148,5 @@ Review after the first landing
      - medium
      - The second method cannot see a swapped edge, because a swap moves the duty cycle as far the other way at the same rate.
      - The comparison also gives the signed duty cycle at one frequency and the polarity of Y.
-     - ``make toggle-compare`` (``usableshift/benches/toggle_compare.py``, ``doc/toggle_second_method.md``) searches us_lsup_x1 at tt on the Magic and the KLayout-PEX extraction and gives 205 and 172 MHz, beside a hand estimate of 213 MHz from the two delays, all within the stated factor of 1.25. At 103 MHz the duty of Y is 54.8% on the Magic netlist, above 50% because the fall is the slower edge, and Y follows A. ``tests/test_toggle_compare.py`` shows that swapped edges move the duty below 50% and that an inverted output is told apart.
+     - ``make toggle-compare`` (``usableshift/benches/toggle_compare.py``, ``doc/toggle_second_method.md``) searches the redrawn us_lsup_x1 at tt on the Magic and the KLayout-PEX extraction and gives 1596 and 1382 MHz, beside a hand estimate of 1758 MHz from the two delays, all within the stated factor of 1.25. At 798 MHz the duty of Y is 46.5% on the Magic netlist, below 50% because the rise is now the slower edge, and Y follows A. The first drawing gave 205, 172 and 213 MHz and a duty of 54.8% at 103 MHz. The polarity is read from Y's first crossing after each rising input edge, because at the redrawn cell's rate the delay is over a quarter period, and a comparison of levels took such a cell for an inverter. ``tests/test_toggle_compare.py`` shows that swapped edges move the duty below 50% and that an inverted output is told apart.
      - 6

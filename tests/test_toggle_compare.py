@@ -66,8 +66,17 @@ def test_an_inverted_output_is_told_apart():
 def test_an_output_that_never_moves_fails():
     wave = waves(200 * PS, 600 * PS)
     wave["v(y)"] = np.zeros_like(wave["v(y)"])
-    with pytest.raises(CompareError, match="case: no output edge"):
+    with pytest.raises(CompareError, match="case: Y does not cross half its rail within a period"):
         shape(wave, 100e6, 1.2, 3.3, "case")
+
+
+@pytest.mark.parametrize("rise, fall", [(4000, 3600), (3600, 4000)])
+def test_a_delay_of_nearly_half_a_period_keeps_the_polarity(rise, fall):
+    # at 100 MHz these delays leave A and Y at the same level for only about a fifth of each period
+    found = shape(waves(rise * PS, fall * PS), 100e6, 1.2, 3.3, "case")
+    assert found.polarity == 1
+    assert found.rise_delay == pytest.approx(rise * PS, abs=5 * PS)
+    assert shape(waves(rise * PS, fall * PS, inverted=True), 100e6, 1.2, 3.3, "case").polarity == -1
 
 
 # NETLISTS
@@ -99,3 +108,11 @@ def test_a_missing_gds_fails(tmp_path):
     schematic.write_text(".subckt us_lsup_x1 A Y VDD VDDH VSS\n.ends\n")
     with pytest.raises(CompareError, match="none.gds: no such GDS"):
         toggle_compare.kpex_netlist(tmp_path / "none.gds", schematic, "us_lsup_x1", tmp_path)
+
+
+def test_an_input_edge_whose_answer_falls_after_the_run_is_left_out():
+    wave = waves(4900 * PS, 4000 * PS)
+    kept = wave["time"] < wave["time"][-1] - 1e-9
+    found = shape({name: values[kept] for name, values in wave.items()}, 100e6, 1.2, 3.3, "case")
+    assert found.polarity == 1
+    assert found.rise_delay == pytest.approx(4900 * PS, abs=5 * PS)

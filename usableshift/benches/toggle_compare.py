@@ -91,6 +91,29 @@ def crossings(time, volts, level, rising):
     return time[at] + (time[at + 1] - time[at]) * over[at] / (over[at] - over[at + 1])
 
 
+def first_answer(time, a, y, rail_in, rail_out, start, period, where):
+    """+1 where Y's first crossing after each rising input edge is a rise, -1 where it is a fall.
+
+    Comparing the levels of A and Y sample by sample takes a delay of over a quarter
+    period for an inversion, so the polarity is read from the edges instead.
+    """
+    rises = crossings(time, y, rail_out / 2, True)
+    falls = crossings(time, y, rail_out / 2, False)
+    votes = []
+    for edge in crossings(time, a, rail_in / 2, True):
+        if not start <= edge <= time[-1] - period:
+            continue
+        rise = rises[(rises > edge) & (rises < edge + period)]
+        fall = falls[(falls > edge) & (falls < edge + period)]
+        if rise.size or fall.size:
+            votes.append(1 if not fall.size or (rise.size and rise[0] < fall[0]) else -1)
+    if not votes:
+        raise CompareError(f"{where}: Y does not cross half its rail within a period of any rising input edge")
+    if len(set(votes)) > 1:
+        raise CompareError(f"{where}: Y answers rising input edges with rises and falls alike")
+    return votes[0]
+
+
 def shape(wave, frequency, rail_in, rail_out, where):
     """Duty, polarity and the two delays over the last JUDGED periods of a fixed-rate run."""
     period = 1 / frequency
@@ -101,11 +124,10 @@ def shape(wave, frequency, rail_in, rail_out, where):
         raise CompareError(f"{where}: too few time points in the judged periods")
     above = (y[inside] > rail_out / 2).astype(float)
     duty = float(np.trapezoid(above, time[inside]) / (time[inside][-1] - time[inside][0]))
-    same = float(np.mean((a[inside] > rail_in / 2) == (y[inside] > rail_out / 2)))
-    polarity = 1 if same > 0.5 else -1
+    polarity = first_answer(time, a, y, rail_in, rail_out, start, period, where)
 
     def delay(rising_in):
-        edges = [edge for edge in crossings(time, a, rail_in / 2, rising_in) if edge >= start]
+        edges = [edge for edge in crossings(time, a, rail_in / 2, rising_in) if start <= edge <= time[-1] - period]
         outputs = crossings(time, y, rail_out / 2, rising_in if polarity > 0 else not rising_in)
         found = []
         for edge in edges:
@@ -170,7 +192,7 @@ def report_text(magic, kpex, hand, shapes, folder):
         f"| Magic extraction, toggle search | {magic / 1e6:.4g} | 1 |",
         f"| KLayout-PEX extraction, toggle search | {kpex / 1e6:.4g} | {kpex / magic:.3f} |" if magic > 0 else
         f"| KLayout-PEX extraction, toggle search | {kpex / 1e6:.4g} | |",
-        f"| hand estimate, (0.6 - 0.5) / (fall delay - rise delay) | {hand / 1e6:.4g} | {hand / magic:.3f} |" if magic > 0 else
+        f"| hand estimate, (0.6 - 0.5) / \\|fall delay - rise delay\\| | {hand / 1e6:.4g} | {hand / magic:.3f} |" if magic > 0 else
         f"| hand estimate | {hand / 1e6:.4g} | |",
         "",
         f"The rates must agree within a factor of {AGREEMENT}.",

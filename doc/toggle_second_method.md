@@ -4,9 +4,9 @@ Made by `.venv/bin/python -m usableshift.benches.toggle_compare` in build/toggle
 
 | Method | Rate (MHz) | Over Magic's |
 | --- | --- | --- |
-| Magic extraction, toggle search | 205.4 | 1 |
-| KLayout-PEX extraction, toggle search | 171.5 | 0.835 |
-| hand estimate, (0.6 - 0.5) / (fall delay - rise delay) | 212.5 | 1.035 |
+| Magic extraction, toggle search | 1596 | 1 |
+| KLayout-PEX extraction, toggle search | 1382 | 0.866 |
+| hand estimate, (0.6 - 0.5) / \|fall delay - rise delay\| | 1758 | 1.101 |
 
 The rates must agree within a factor of 1.25.
 
@@ -14,5 +14,5 @@ At a fixed rate below the bench's, the duty of Y and its polarity against the in
 
 | Netlist | Rate (MHz) | Duty of Y | Polarity | Rise delay (ps) | Fall delay (ps) |
 | --- | --- | --- | --- | --- | --- |
-| Magic | 102.7 | 54.8% | follows A | 220 | 690 |
-| KLayout-PEX | 102.7 | 56.0% | follows A | 255 | 820 |
+| Magic | 798.2 | 46.5% | follows A | 448 | 391 |
+| KLayout-PEX | 798.2 | 45.7% | follows A | 531 | 465 |

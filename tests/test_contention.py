@@ -25,8 +25,7 @@ SWEEP_PULLDOWN_UA = 147.09
 SWEEP_LOAD_UA = 59.78
 SWEEP_MARGIN = 2.460
 # The balanced core of cells/us_lsup_x1.spice (5.4 um pull-downs, 0.3/0.45 um loads) at its worst
-# point in the balance study (studies/lsup_sizing/balance.md): the same bias at 25 C. The study
-# gives only the margin, and the currents are those of this bench on the schematic.
+# point in the sizing sweep's report of the drawn core and in the balance study: the same bias at 25 C
 BALANCE_PULLDOWN_UA = 180.41
 BALANCE_LOAD_UA = 80.02
 BALANCE_MARGIN = 2.255

@@ -359,13 +359,19 @@ def test_the_committed_us_lsup_x1_holds_the_pick():
                                "sg13_lv_pmos w=0.825u").replace("sg13_lv_nmos w=X", "sg13_lv_nmos w=1.26u"),
      "are not those of the pick"),
     (lambda text: text.replace("w=0.7u l=0.45u ng=1", "w=0.7u l=0.45u ng=2"), "are not those of the pick"),
-    (lambda text: text.replace("XMN4 yb xb VSS VSS sg13_hv_nmos w=0.7u", "XMN4 yb xb VSS VSS sg13_hv_nmos w=o.7u"),
-     r"us_lsup_x1.spice:\d+: garbled device"),
 ])
 def test_a_schematic_other_than_the_pick_fails(tmp_path, change, message):
     schematic = tmp_path / "us_lsup_x1.spice"
     schematic.write_text(change((ROOT / "cells" / "us_lsup_x1.spice").read_text()))
     with pytest.raises(balance.BalanceError, match=message):
+        balance.check_drawn(drawn_pick(), schematic)
+
+
+def test_a_garbled_schematic_fails_naming_the_line(tmp_path):
+    schematic = tmp_path / "us_lsup_x1.spice"
+    text = (ROOT / "cells" / "us_lsup_x1.spice").read_text()
+    schematic.write_text(text.replace("XMN4 yb xb VSS VSS sg13_hv_nmos w=0.7u", "XMN4 yb xb VSS VSS sg13_hv_nmos w=o.7u"))
+    with pytest.raises(balance.sweep.SweepError, match=r"us_lsup_x1.spice: line \d+: 'o.7' is not a number"):
         balance.check_drawn(drawn_pick(), schematic)
 
 

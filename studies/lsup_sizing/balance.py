@@ -551,18 +551,11 @@ def run_searches(chosen, points, counts):
 
 def devices(text, where):
     """Sorted (model, w, l, fingers) of the MOS devices of a netlist's text, in um."""
+    netlist = sweep.parse_netlist(text, where)
     found = []
-    for number, line in enumerate(text.split("\n"), 1):
-        words = line.split()
-        if not words or not words[0].upper().startswith("XM"):
-            continue
-        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        try:
-            size = tuple(round(float(values[key].removesuffix("u")), 4) for key in ("w", "l"))
-            fingers = int(values.get("ng", "1"))
-        except (KeyError, ValueError):
-            raise BalanceError(f"{where}:{number}: garbled device {line.strip()[:80]!r}") from None
-        found.append((words[5], *size, fingers))
+    for name, (_, model, _) in netlist[1].items():
+        device = sweep.drawn_device(netlist, name, model, where)
+        found.append((model, round(device.width, 4), round(device.length, 4), device.fingers))
     return sorted(found)
 
 

@@ -258,3 +258,40 @@ def draw_column_loads(canvas, front, bus_contact_bottom, bus_right, strip_bottom
 
     return Columns(x_wire=x_wire, xb_wire=xb_wire, xb_head=xb_head, zone_left=zone_left, bus_top=bus_top,
                    bus_strap=bus_strap, lane1=lane1, strip=strip, strip_top=strip_top, vddh_upper=vddh_upper)
+
+
+@dataclass
+class FirstPmos:
+    """The first inverter's PMOS over the tie strip: Activ x and y, and its two diffusion contacts."""
+    activ: tuple
+    y: tuple
+    contact_y: int
+    left_contact: int
+    right_contact: int
+
+
+def draw_first_pmos(canvas, loads, width, cell):
+    """The PMOS of the inverter from xb, in the upper row over the tie strip with its gate on lane 1."""
+    template = canvas.template
+    rules = template.rules
+    lower = canvas.half(upper=False)
+    cont = rules.contact_size
+    enclosure = rules.activ_contact_enclosure
+    gap = rules.contact_gate_space
+    contact_end = enclosure + cont + gap
+    strip = loads.strip
+
+    gate = (strip[0] - rules.hv_pmos_length, strip[0])
+    activ = (gate[0] - contact_end, strip[0] + contact_end)
+    if not gate[0] <= loads.lane1[0] < loads.lane1[1] <= gate[1]:
+        raise LayoutError(f"{cell}: lane 1 {loads.lane1} nm is not under the first PMOS's gate {gate} nm")
+    bottom = loads.strip_top + rules.psd_thick_gate_space + rules.psd_nwell_nplus_space
+    y = (bottom, bottom + width)
+    lower.box("Activ.drawing", activ[0], y[0], activ[1], y[1])
+    lower.box("GatPoly.drawing", gate[0], y[0] - rules.poly_endcap, gate[1], y[1] + rules.poly_endcap)
+    lower.box("GatPoly.drawing", loads.lane1[0], loads.xb_head[3], loads.lane1[1], y[0] - rules.poly_endcap)
+    contact_y = y[0] + enclosure
+    left, right = activ[0] + enclosure, gate[1] + gap
+    for x0 in (left, right):
+        lower.box("Cont.drawing", x0, contact_y, x0 + cont, contact_y + cont)
+    return FirstPmos(activ=activ, y=y, contact_y=contact_y, left_contact=left, right_contact=right)

@@ -47,21 +47,10 @@ def build(template):
     y_strap = diffusion_contact_row(lower, y_contact, *output, template)
 
     # FIRST PMOS
-    # In the upper row over the tie strip: YB | XB | VDDH, its gate on lane 1
-    first_gate = (strip[0] - rules.hv_pmos_length, strip[0])
-    first = (first_gate[0] - contact_end, strip[0] + contact_end)
-    if not first_gate[0] <= loads.lane1[0] < loads.lane1[1] <= first_gate[1]:
-        raise LayoutError(f"{NAME}: lane 1 {loads.lane1} nm is not under the first PMOS's gate {first_gate} nm")
-    first_y = (loads.strip_top + rules.psd_thick_gate_space + rules.psd_nwell_nplus_space,
-               loads.strip_top + rules.psd_thick_gate_space + rules.psd_nwell_nplus_space + FIRST_PMOS_WIDTH)
-    lower.box(activ, first[0], first_y[0], first[1], first_y[1])
-    lower.box(poly, first_gate[0], first_y[0] - rules.poly_endcap, first_gate[1], first_y[1] + rules.poly_endcap)
-    lower.box(poly, loads.lane1[0], loads.xb_head[3], loads.lane1[1], first_y[0] - rules.poly_endcap)
-    first_contact_y = first_y[0] + enclosure
-    yb_contact = first[0] + enclosure
-    vddh_contact = first_gate[1] + gap
-    for left in (yb_contact, vddh_contact):
-        lower.box("Cont.drawing", left, first_contact_y, left + cont, first_contact_y + cont)
+    # In the upper row over the tie strip: YB | XB | VDDH
+    first_pmos = shifter_core.draw_first_pmos(canvas, loads, FIRST_PMOS_WIDTH, NAME)
+    first, first_y, first_contact_y = first_pmos.activ, first_pmos.y, first_pmos.contact_y
+    yb_contact, vddh_contact = first_pmos.left_contact, first_pmos.right_contact
     vddh_top = first_contact_y + cont + endcap
     lower.box(m1, min(loads.vddh_upper[0], vddh_contact), loads.vddh_upper[1],
               max(loads.vddh_upper[2], vddh_contact + cont), vddh_top)

@@ -96,21 +96,10 @@ def build(template):
     contact(yb_head_x, yb_head[0])
 
     # FIRST PMOS
-    # In the upper row over the tie strip: VDDH | XB | YB, its gate on lane 1
-    first_gate = (strip[0] - rules.hv_pmos_length, strip[0])
-    first = (first_gate[0] - contact_end, strip[0] + contact_end)
-    if not first_gate[0] <= loads.lane1[0] < loads.lane1[1] <= first_gate[1]:
-        raise LayoutError(f"{NAME}: lane 1 {loads.lane1} nm is not under the first PMOS's gate {first_gate} nm")
-    first_y = (loads.strip_top + gate_margin + rules.psd_nwell_nplus_space,
-               loads.strip_top + gate_margin + rules.psd_nwell_nplus_space + FIRST_PMOS_WIDTH)
-    lower.box(activ, first[0], first_y[0], first[1], first_y[1])
-    lower.box(poly, first_gate[0], first_y[0] - poly_endcap, first_gate[1], first_y[1] + poly_endcap)
-    lower.box(poly, loads.lane1[0], loads.xb_head[3], loads.lane1[1], first_y[0] - poly_endcap)
-    first_contact_y = first_y[0] + enclosure
-    first_vddh = first[0] + enclosure
-    first_yb = first_gate[1] + gap
-    for x0 in (first_vddh, first_yb):
-        contact(x0, first_contact_y)
+    # In the upper row over the tie strip: VDDH | XB | YB
+    first_pmos = shifter_core.draw_first_pmos(canvas, loads, FIRST_PMOS_WIDTH, NAME)
+    first, first_y, first_contact_y = first_pmos.activ, first_pmos.y, first_pmos.contact_y
+    first_vddh, first_yb = first_pmos.left_contact, first_pmos.right_contact
 
     # ENABLE PMOS
     # Above the YB head: ENB | EN | VDDH from the bottom. Its VDDH row clears

@@ -127,6 +127,13 @@ def test_the_50_percent_crossing_just_outside_the_window_fails():
         measure.crossing(time, volts, 0.6, True, (1.5001 * NS, 9 * NS), "y")
 
 
+def test_a_crossing_exactly_at_either_end_of_the_window_counts():
+    time, volts = ramp(1, 2)
+    at = measure.crossing(time, volts, 0.6, True, (0, 9 * NS), "y")
+    assert measure.crossing(time, volts, 0.6, True, (at, 9 * NS), "y") == at
+    assert measure.crossing(time, volts, 0.6, True, (0, at), "y") == at
+
+
 def test_a_crossing_in_the_other_direction_does_not_count():
     time, volts = ramp(1, 2)
     with pytest.raises(CharacteriseError, match="no fall"):
@@ -378,3 +385,45 @@ def test_clamp_levels_of_each_function(function, expected):
         with pytest.raises(CharacteriseError, match="case: cell.us_and.isolation.enable: no single level of B"):
             cells._cell(cells._Reader("case"), "us_and", table["cell"]["us_and"] | {"arcs": [], "isolation": {"enable": "B"}},
                         table["voltages"])
+
+
+# INPUT CAPACITANCE AND CORNER TEMPERATURE
+
+def one_arc_result(rise, fall):
+    table = np.ones((1, 2, 2))
+    return simulate.Result("us_and", "tt", "arc", {
+        "delay": {"rise": table, "fall": table}, "transition": {"rise": table, "fall": table},
+        "energy": {"rise": {"VDD": table}, "fall": {"VDD": table}},
+        "capacitance": {"rise": np.array([rise]), "fall": np.array([fall])}})
+
+
+def two_output_document(tmp_path, capacitances, temp=25):
+    library = cells.load(CASES / "cells_base.toml")
+    cell = library.cell("us_and")
+    output = dataclasses.replace(cell.pins["Y"], function="A")
+    cell = dataclasses.replace(cell, pins={"A": cell.pins["A"], "Y": output, "Z": dataclasses.replace(output, name="Z")},
+                               arcs=(cells.Arc("A", "Y", ((),)), cells.Arc("A", "Z", ((),))))
+    corner = corners.Corner("tt", "tt", 1.2, temp, (("vddh", 3.3),))
+    results = {"A_Y": one_arc_result(*capacitances[0]), "A_Z": one_arc_result(*capacitances[1]),
+               "leakage": simulate.Result("us_and", "tt", "leakage", {"leakage": [{"when": "!A", "power": {"VDD": 1.0}}]})}
+    lef = tmp_path / "us_and.lef"
+    lef.write_text("MACRO us_and\n  SIZE 1.920 BY 7.560 ;\nEND us_and\n")
+    return tables.assemble(library, cell, corner, results, lef)
+
+
+@pytest.mark.parametrize("capacitances", [((0.002, 0.005), (0.004, 0.001)), ((0.004, 0.001), (0.002, 0.005))])
+def test_an_input_of_two_arcs_keeps_the_larger_capacitance_of_each_edge(tmp_path, capacitances):
+    pin = two_output_document(tmp_path, capacitances)["pins"]["A"]
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.004, 0.005)
+
+
+def test_a_whole_temperature_is_written_as_an_integer(tmp_path):
+    document = two_output_document(tmp_path, ((0.002, 0.002), (0.002, 0.002)), temp=25.0)
+    assert type(document["corner"]["temp"]) is int and document["corner"]["temp"] == 25
+    assert '"temp": 25,' in tables.text(document)
+
+
+def test_a_fractional_temperature_is_kept(tmp_path):
+    document = two_output_document(tmp_path, ((0.002, 0.002), (0.002, 0.002)), temp=27.5)
+    assert document["corner"]["temp"] == 27.5
+    assert '"temp": 27.5,' in tables.text(document)

@@ -110,6 +110,54 @@ def test_a_missing_gds_fails(tmp_path):
         toggle_compare.kpex_netlist(tmp_path / "none.gds", schematic, "us_lsup_x1", tmp_path)
 
 
+RAW_KPEX = "* made by KLayout-PEX\n.SUBCKT us_lsup_x1 VDDH Y A VDD VSS\nC1 Y VSS 1.5f\n.ENDS\n"
+
+
+def stand_in_for_kpex(monkeypatch, raw, code=0):
+    """Replaces the kpex run with one that writes raw (unless None) where -o points and exits with code."""
+    commands = []
+
+    def run(command, stdout, stderr, timeout):
+        commands.append(command)
+        if raw is not None:
+            with open(command[command.index("-o") + 1], "w") as handle:
+                handle.write(raw)
+        return toggle_compare.subprocess.CompletedProcess(command, code)
+
+    monkeypatch.setattr(toggle_compare.subprocess, "run", run)
+    return commands
+
+
+def kpex_inputs(tmp_path):
+    gds = tmp_path / "us_lsup_x1.gds"
+    gds.write_bytes(b"stands for a GDS")
+    schematic = tmp_path / "us_lsup_x1.spice"
+    schematic.write_text(".subckt us_lsup_x1 A Y VDD VDDH VSS\n.ends\n")
+    return gds, schematic
+
+
+def test_the_kpex_netlist_is_written_in_the_schematics_port_order(tmp_path, monkeypatch):
+    gds, schematic = kpex_inputs(tmp_path)
+    commands = stand_in_for_kpex(monkeypatch, RAW_KPEX)
+    path = toggle_compare.kpex_netlist(gds, schematic, "us_lsup_x1", tmp_path)
+    assert path == tmp_path / "us_lsup_x1_kpex.spice"
+    assert path.read_text().split("\n") == ["* made by KLayout-PEX", ".SUBCKT us_lsup_x1 A Y VDD VDDH VSS", "C1 Y VSS 1.5f", ".ENDS", ""]
+    command = commands[0]
+    assert [command[command.index(flag) + 1] for flag in ("--gds", "--schematic", "--cell")] == [str(gds), str(schematic), "us_lsup_x1"]
+    assert sorted(entry.name for entry in tmp_path.iterdir() if entry.name.endswith(".spice")) == [
+        "us_lsup_x1.spice", "us_lsup_x1_kpex.spice", "us_lsup_x1_kpex_raw.spice"]
+
+
+@pytest.mark.parametrize("raw, code, says", [(None, 0, "kpex exited with code 0 and wrote no netlist at .*us_lsup_x1_kpex_raw.spice"),
+                                              (RAW_KPEX, 1, "kpex exited with code 1$")])
+def test_a_kpex_run_that_fails_or_writes_nothing_fails(tmp_path, monkeypatch, raw, code, says):
+    gds, schematic = kpex_inputs(tmp_path)
+    stand_in_for_kpex(monkeypatch, raw, code)
+    with pytest.raises(CompareError, match=f"kpex.log: {says}"):
+        toggle_compare.kpex_netlist(gds, schematic, "us_lsup_x1", tmp_path)
+    assert not (tmp_path / "us_lsup_x1_kpex.spice").exists()
+
+
 def test_an_input_edge_whose_answer_falls_after_the_run_is_left_out():
     wave = waves(4900 * PS, 4000 * PS)
     kept = wave["time"] < wave["time"][-1] - 1e-9

@@ -53,8 +53,10 @@ def kpex_netlist(gds, schematic, cell, folder):
         raise CompareError(f"cannot start {error.filename}") from None
     except subprocess.TimeoutExpired:
         raise CompareError(f"{log}: kpex ran over 10 minutes") from None
-    if done.returncode != 0 or not raw.is_file():
-        raise CompareError(f"{log}: kpex exited with code {done.returncode} and wrote no netlist")
+    if done.returncode != 0:
+        raise CompareError(f"{log}: kpex exited with code {done.returncode}")
+    if not raw.is_file():
+        raise CompareError(f"{log}: kpex exited with code 0 and wrote no netlist at {raw}")
     path = folder / f"{cell}_kpex.spice"
     write_text(path, reorder_ports(raw, cell, decks.ports(schematic, cell)))
     return path

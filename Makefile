@@ -62,10 +62,12 @@ check-template: $(GDS_STAMP)
 
 # PORT DOMAINS
 ROWTEST_NETLIST ?= build/rowtest_central/6_final_power.v
+KIT_LEF = $(ORFS_FLOW)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
 
 .PHONY: check-port-domain
 check-port-domain:
-	$(PYTHON) -m usableshift.port_domain --netlist $(ROWTEST_NETLIST) --domains block/rowtest_central/domains.toml
+	$(PYTHON) -m usableshift.port_domain --netlist $(ROWTEST_NETLIST) --domains block/rowtest_central/domains.toml \
+	    --kit-lef $(KIT_LEF)
 
 extract: $(GDS_STAMP)
 	signoff extract signoff/$(SET).toml

@@ -7,13 +7,31 @@ from pathlib import Path
 import pytest
 
 from usableshift import port_domain
-from usableshift.port_domain import KIT_LEF, KitPin, read_kit_lef
+from usableshift.port_domain import KitPin, read_kit_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "port_domain"
 FIXTURES = Path(__file__).parent / "fixtures" / "port_domain"
 EDITS = {edit["name"]: edit for edit in tomllib.loads((CASES / "edits.toml").read_text())["edit"]}
 EDITED = {}  # the folder that the edited netlists are written to, once a session
+
+
+def make_command(*variables):
+    """The words of the check-port-domain recipe as make would run it with these variables."""
+    # Under make test the outer make's flags would reach this one, so they are left out.
+    outer = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"}
+    environment = {name: value for name, value in os.environ.items() if name not in outer}
+    done = subprocess.run(["make", "--no-print-directory", "-n", "check-port-domain", *variables], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return [word for word in done.stdout.split() if word != "\\"]
+
+
+def kit_lef_of(words):
+    return Path(words[words.index("--kit-lef") + 1])
+
+
+KIT_LEF = kit_lef_of(make_command())
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -34,7 +52,7 @@ def case(name):
 
 
 def run(capsys, netlist, domains="clean.toml", *options):
-    code = port_domain.main(["--netlist", str(case(netlist)), "--domains", str(CASES / domains), *options])
+    code = port_domain.main(["--netlist", str(case(netlist)), "--domains", str(CASES / domains), "--kit-lef", str(KIT_LEF), *options])
     captured = capsys.readouterr()
     return code, captured.out.splitlines(), captured.err
 
@@ -234,6 +252,8 @@ def test_every_problem_is_listed_in_both_orders_of_two_instances(capsys):
 # GARBLED AND MISSING INPUTS
 
 def expect_error(capsys, arguments, path, line, text):
+    if "--kit-lef" not in arguments:
+        arguments = [*arguments, "--kit-lef", str(KIT_LEF)]
     code = port_domain.main(arguments)
     captured = capsys.readouterr()
     assert code == 2, captured.out
@@ -297,7 +317,7 @@ def test_garbled_and_missing_kit_lef_fail(capsys):
 
 def test_missing_cell_description_fails(capsys):
     code = port_domain.main(["--netlist", str(CASES / "clean.v"), "--domains", str(CASES / "clean.toml"),
-                             "--cells", str(CASES / "nothing_cells.toml")])
+                             "--kit-lef", str(KIT_LEF), "--cells", str(CASES / "nothing_cells.toml")])
     captured = capsys.readouterr()
     assert code == 2
     assert captured.err == f"port-domain: error: {CASES / 'nothing_cells.toml'}: no such file\n"
@@ -318,23 +338,34 @@ def test_kit_pins_come_from_the_kit_lef():
 @pytest.mark.parametrize("name, code", [("clean.v", 0), ("kit_on_high_port.v", 1), ("nothing.v", 2)])
 def test_command_exit_codes_and_no_files_written(tmp_path, name, code):
     done = subprocess.run([sys.executable, "-m", "usableshift.port_domain", "--netlist", str(case(name)),
-                           "--domains", str(CASES / "clean.toml")],
+                           "--domains", str(CASES / "clean.toml"), "--kit-lef", str(KIT_LEF)],
                           cwd=tmp_path, env=os.environ | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=60)
     assert done.returncode == code, done.stdout + done.stderr
     assert list(tmp_path.iterdir()) == []
 
 
 def test_make_target_takes_the_netlist_from_its_variable():
-    # Under make test the outer make's flags would reach this one, so they are left out.
-    outer = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"}
-    environment = {name: value for name, value in os.environ.items() if name not in outer}
-    done = subprocess.run(["make", "--no-print-directory", "-n", "check-port-domain"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    assert done.stdout.split() == [
+    words = make_command()
+    assert words[:-1] == [
         ".venv/bin/python", "-m", "usableshift.port_domain",
         "--netlist", "build/rowtest_central/6_final_power.v",
-        "--domains", "block/rowtest_central/domains.toml"]
-    done = subprocess.run(["make", "--no-print-directory", "-n", "check-port-domain", "ROWTEST_NETLIST=other/6_final.v"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    assert "--netlist other/6_final.v" in done.stdout
+        "--domains", "block/rowtest_central/domains.toml",
+        "--kit-lef"]
+    assert words[-1].endswith("/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef")
+    words = make_command("ROWTEST_NETLIST=other/6_final.v")
+    assert words[words.index("--netlist") + 1] == "other/6_final.v"
+
+
+def test_the_kit_lef_comes_from_the_flows_platform(tmp_path, capsys):
+    flow = tmp_path / "noflow"
+    path = kit_lef_of(make_command(f"ORFS_FLOW={flow}"))
+    assert path == flow / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_stdcell.lef"
+    expect_error(capsys, ["--netlist", str(CASES / "clean.v"), "--domains", str(CASES / "clean.toml"), "--kit-lef", str(path)],
+                 path, None, "no such LEF")
+
+
+def test_the_command_needs_the_kit_lef(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        port_domain.main(["--netlist", str(CASES / "clean.v"), "--domains", str(CASES / "clean.toml")])
+    assert stopped.value.code == 2
+    assert "the following arguments are required: --kit-lef" in capsys.readouterr().err

@@ -9,7 +9,6 @@ from pathlib import Path
 from usableshift.characterise import cells as cell_library
 from usableshift.characterise.measure import CharacteriseError
 
-KIT_LEF = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef")
 HIGH = "VDDH"           # level name of the 3.3 V domain in cells.toml
 SUPPLY_NET = "VDDH"     # block net and port of the 3.3 V supply
 
@@ -724,7 +723,7 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, required=True, help="routed structural Verilog (6_final.v)")
     parser.add_argument("--domains", type=Path, required=True, help="block domains.toml")
     parser.add_argument("--cells", type=Path, default=cell_library.DEFAULT_PATH, help="usableshift cell description")
-    parser.add_argument("--kit-lef", type=Path, default=KIT_LEF, help="kit standard-cell LEF")
+    parser.add_argument("--kit-lef", type=Path, required=True, help="kit standard-cell LEF of the flow's platform")
     arguments = parser.parse_args(argv)
 
     try:

@@ -117,4 +117,4 @@ The figures of the last whole run of `signoff run signoff/central.toml` (build/s
 
 The margin is lowest at 25 C at every corner but ff, where it is lowest at 125 C, and the two cells and both sides give the same value, because the cores are equal. The least, 2.255 at sf_skew and 25 C, is the balance study's figure for the drawn core.
 
-The toggle rates per cell and corner, the lowest rate of each cell, the rates before and after the redraw of the up-shifters and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. Every cell meets its row at every corner. In the last whole run us_lsup_x1 reaches 2.46 (tt) to 5.52 (sf_skew) times sg13g2_LevelUp's rate, so it also meets its stretch row of 2, and us_lsupen_x1 reaches 1.88 (tt) to 5.42 (sf_skew) times. Before the redraw they reached only 0.32 and 0.35 at tt, because their fall took about twice their rise. `make toggle-compare` checks the bench against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`). On the redrawn cell at tt it gives 1596 MHz from the bench's extraction, 1382 MHz from KLayout-PEX and 1758 MHz by hand.
+The toggle rates per cell and corner, the lowest rate of each cell, the rates before and after the redraw of the up-shifters and the misses are in `doc/toggle.md`, which `usableshift/benches/toggle_report.py` writes from a signoff run. Every cell meets its row at every corner. In the last whole run us_lsup_x1 reaches 2.46 (tt) to 5.52 (sf_skew) times sg13g2_LevelUp's rate, and us_lsupen_x1 reaches 1.88 (tt) to 5.42 (sf_skew) times. The stretch row of us_lsup_x1 asks for 3 times and is missed at tt only. Being a stretch row, it gates nothing. Before the redraw they reached only 0.32 and 0.35 at tt, because their fall took about twice their rise. `make toggle-compare` checks the bench against a KLayout-PEX extraction of us_lsup_x1 and a hand estimate from its two delays (`doc/toggle_second_method.md`). On the redrawn cell at tt it gives 1596 MHz from the bench's extraction, 1382 MHz from KLayout-PEX and 1758 MHz by hand.

@@ -124,7 +124,9 @@ us_lsup_x1 and us_lsupen_x1 were redrawn with balanced edges (`studies/lsup_sizi
 
 ## Misses
 
-Every binding toggle row is met at every corner.
+| Row | Cell | Limit | Corners missed | Lowest ratio | Its corner |
+| --- | --- | --- | --- | --- | --- |
+| lsup_toggle_stretch (stretch, gates nothing) | us_lsup_x1 | at least 3 | tt | 2.458 | tt |
 
 Each binding row that is missed stands in `signoff/pending` as `central:spec:ROW` with its lowest ratio and corner.
 
@@ -132,12 +134,12 @@ Each binding row that is missed stands in `signoff/pending` as `central:spec:ROW
 
 | Corner | Runs | Core-minutes |
 | --- | --- | --- |
-| tt | 77 | 0.78 |
-| ss | 77 | 0.88 |
-| ff | 77 | 0.75 |
-| ss_skew | 77 | 0.80 |
-| sf_skew | 77 | 0.77 |
-| all | 385 | 3.98 |
+| tt | 77 | 1.02 |
+| ss | 77 | 0.97 |
+| ff | 77 | 1.02 |
+| ss_skew | 77 | 1.01 |
+| sf_skew | 77 | 1.00 |
+| all | 385 | 5.02 |
 
 The core-minutes are the CPU time of the ngspice processes that the bench started, as the operating system counts it for child processes. The bench's own Python process is not counted. Started with nothing to do it takes about 1.1 s of CPU, so it adds under 0.1 core-minutes over the five corners. The plan allows about 10 core-minutes for the bench.
 

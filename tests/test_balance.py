@@ -184,6 +184,21 @@ def test_stretch_just_past_two():
     assert not balance.reaches(result("under", 2.3, TWICE | {"ff": 2 * 791 - 0.1}), 2.0)
 
 
+def test_the_stretch_ratio_comes_from_the_locked_row(tmp_path):
+    assert balance.locked_stretch() == 3.0
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "lsup_toggle_stretch"\nfigure = "toggle.x"\nmin = 2.5\n')
+    assert balance.locked_stretch(path) == 2.5
+    path.write_text('[[spec]]\nname = "lsup_toggle"\nmin = 1.0\n')
+    with pytest.raises(balance.BalanceError, match="limits.toml: no single \\[\\[spec\\]\\] lsup_toggle_stretch with a min"):
+        balance.locked_stretch(path)
+    path.write_text('[[spec]\nname = "lsup_toggle_stretch"\n')
+    with pytest.raises(balance.BalanceError, match="limits.toml: cannot read the limits"):
+        balance.locked_stretch(path)
+    with pytest.raises(balance.BalanceError, match="nothing.toml: cannot read the limits"):
+        balance.locked_stretch(tmp_path / "nothing.toml")
+
+
 def test_pick_fails_with_no_design_left():
     with pytest.raises(balance.BalanceError, match="no design reaches a margin of 2.2"):
         balance.pick({"under": result("under", 2.199, TWICE)}, POINTS)

@@ -8,6 +8,7 @@ import resource
 import sys
 import shutil
 import time
+import tomllib
 from collections import Counter
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -56,7 +57,19 @@ EXTRACTED_MHZ = {
 LOCKED = ("tt", "ss", "ff", "ss_skew", "sf_skew")
 MIXED = "ss_skew thin ss, thick sf"
 RATIO_LEAST = 1.0       # the locked rows
-RATIO_STRETCH = 2.0     # us_lsup_x1's stretch row, which gates nothing
+LIMITS = ROOT / "signoff" / "central.limits.toml"
+
+
+def locked_stretch(path=LIMITS, name="lsup_toggle_stretch"):
+    """The least ratio that us_lsup_x1's stretch row asks for, read from the locked limits."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BalanceError(f"{path}: cannot read the limits ({error})") from None
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1 or not isinstance(found[0].get("min"), (int, float)):
+        raise BalanceError(f"{path}: no single [[spec]] {name} with a min")
+    return float(found[0]["min"])
 
 # SEARCHED DESIGNS
 # A search costs about 40 s of ngspice at the five corners, so only the references and the
@@ -774,7 +787,7 @@ def rates_table(results):
     return markdown_table(["Design", *LOCKED, "Least searched ratio", "Least estimated ratio"], rows)
 
 
-def tradeoff_table(results, points):
+def tradeoff_table(results, points, stretch):
     searched = [result for result in results.values() if set(result.searched) >= set(LOCKED)]
     searched.sort(key=lambda result: (abs(worst_skew(result.edges)[1]), gate_area(result.design, result.pulldown)))
     rows = []
@@ -784,10 +797,10 @@ def tradeoff_table(results, points):
                      "yes" if result.switches(points) else "no", f"{gate_area(result.design, result.pulldown):.2f}",
                      f"{ratio:.2f} at {corner} ({result.searched[corner][1]})",
                      "yes" if reaches(result, RATIO_LEAST) else "no",
-                     "yes" if reaches(result, RATIO_STRETCH) else "no"])
+                     "yes" if reaches(result, stretch) else "no"])
     return markdown_table(["Design", "Worst skew", "Worst margin", "Switches everywhere", "Gate area (um2)",
                            "Least searched ratio (bound by)", f"{RATIO_LEAST:.1f} everywhere",
-                           f"{RATIO_STRETCH:.1f} everywhere"], rows)
+                           f"{stretch:.1f} everywhere"], rows)
 
 
 def changes(old, new):
@@ -812,7 +825,7 @@ def changes(old, new):
     return found
 
 
-def pick_lines(results, points, chosen, former, stretch_row):
+def pick_lines(results, points, chosen, former, stretch):
     ratio, corner = least_ratio(chosen)
     lines = [
         f"We take, among the designs whose margin is at least {sweep.MARGIN_TARGET}, which switch at every point and "
@@ -838,11 +851,11 @@ def pick_lines(results, points, chosen, former, stretch_row):
                   + " and ".join(moved) + ".", ""]
     elif former is chosen:
         lines += ["The pick is the same design as before the finer search.", ""]
-    if stretch_row:
-        stretch = [result.design.name for result in results.values() if reaches(result, RATIO_STRETCH)]
-        lines += [f"Its least searched ratio {'reaches' if ratio >= RATIO_STRETCH else 'misses'} the stretch row's "
-                  f"{RATIO_STRETCH:.1f}. Searched designs that reach {RATIO_STRETCH:.1f} at every locked corner: "
-                  + (", ".join(stretch) or "none") + ".", ""]
+    if stretch is not None:
+        reaching = [result.design.name for result in results.values() if reaches(result, stretch)]
+        lines += [f"Its least searched ratio {'reaches' if ratio >= stretch else 'misses'} the stretch row's "
+                  f"{stretch:.1f}. Searched designs that reach {stretch:.1f} at every locked corner: "
+                  + (", ".join(reaching) or "none") + ".", ""]
     return lines[:-1]
 
 
@@ -867,6 +880,7 @@ def report_text(results, enabled, extracted, points, counts, stamp, version):
     chosen = pick(results, points)
     chosen_enable = pick(enabled, points)
     former = results.get(REFERENCES[1])
+    stretch = locked_stretch()
     searched = [name for name, result in results.items() if set(result.searched) >= set(LOCKED)]
     lines = [
         "# Balanced edges for us_lsup_x1 and us_lsupen_x1",
@@ -960,9 +974,9 @@ def report_text(results, enabled, extracted, points, counts, stamp, version):
         "",
         "The searched designs, by worst skew.",
         "",
-        *tradeoff_table(results, points),
+        *tradeoff_table(results, points, stretch),
         "",
-        *pick_lines(results, points, chosen, former, True),
+        *pick_lines(results, points, chosen, former, stretch),
         "",
         "The pick as the study ran it:",
         "",
@@ -986,9 +1000,9 @@ def report_text(results, enabled, extracted, points, counts, stamp, version):
         "",
         *rates_table(enabled),
         "",
-        *tradeoff_table(enabled, points),
+        *tradeoff_table(enabled, points, stretch),
         "",
-        *pick_lines(enabled, points, chosen_enable, None, False),
+        *pick_lines(enabled, points, chosen_enable, None, None),
         "",
         *netlist_block(chosen_enable),
         "",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work started. Three reviewers each hunted one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets) and worked concrete cases with the kit's models and GDS. Every finding changed the plan. A later review of the plan in issue 6 raised three more cases, which are in the second table. After the first landing a further review of the changed plan found R11 to R15, which are in the third table.
+The plan was reviewed once before design work started. Three reviewers each hunted one kind of failure across the whole design (ordinary operation, limits and mode changes, budgets) and worked concrete cases with the kit's models and GDS. Every finding changed the plan. A later review of the plan in issue 6 raised three more cases, which are in the second table. After the first landing a further review of the changed plan found R11 to R15, which are in the third table. A review of the plan after the balanced up-shifters found R16 to R20, which are in the fourth table.
 
 The step column gives the step of the order of work that builds the test or run covering a finding. The plan gained step 7 (balanced edges for the up-shifters) after the first landing, so the later steps moved by one.
 
@@ -150,3 +150,47 @@ Review after the first landing
      - The comparison also gives the signed duty cycle at one frequency and the polarity of Y.
      - ``make toggle-compare`` (``usableshift/benches/toggle_compare.py``, ``doc/toggle_second_method.md``) searches the redrawn us_lsup_x1 at tt on the Magic and the KLayout-PEX extraction and gives 1596 and 1382 MHz, beside a hand estimate of 1758 MHz from the two delays, all within the stated factor of 1.25. At 798 MHz the duty of Y is 46.5% on the Magic netlist, below 50% because the rise is now the slower edge, and Y follows A. The first drawing gave 205, 172 and 213 MHz and a duty of 54.8% at 103 MHz. The polarity is read from Y's first crossing after each rising input edge, because at the redrawn cell's rate the delay is over a quarter period, and a comparison of levels took such a cell for an inverter. ``tests/test_toggle_compare.py`` shows that swapped edges move the duty below 50% and that an inverted output is told apart.
      - 6
+
+Review after the balanced up-shifters
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+     - Step
+   * - R16
+     - high
+     - The lock gained binding rows for the kit comparison and the floating input long before their benches. A row without its bench fails its spec item, and the plan's own pending keys cover no spec item, so every run of ``central`` until step 10 would end SIGNOFF FAIL.
+     - The issue that copies the lock lists each binding row not yet built as ``central:spec:ROW`` in ``signoff/pending``, with the step that builds it, and each later issue removes the rows it builds. Stretch rows gate nothing and take no pending row.
+     - The signoff stage of ``.ci/run``, a whole ``signoff run signoff/central.toml``. In the run of ``.ci/run`` on a fresh clone at commit bafa49d its lock check passed for both locked files (``central.limits.toml`` and ``divider.limits.toml``), and the spec check passed 9 of 16 items. The seven that failed are the six kit-comparison rows and lsdn_float, each because its bench is not built yet and each under its own ``central:spec:ROW`` row, so the run ended SIGNOFF OPEN. The two new stretch rows appear only as notes, and the raised toggle stretch row of us_lsup_x1 (3.0) is missed at tt with 2.458.
+     - 8, 10
+   * - R17
+     - medium
+     - The floating-input row ran at each corner's own temperature only, so ff was judged at -40 C, although the same cell draws more than twice as much at ff and 125 C.
+     - The row sweeps -40, 25 and 125 C at every corner, as the contention row does, with a limit of 60 uA and a stretch row of 10 uA.
+     - The locked row lsdn_float carries the three temperatures. Its bench is not built yet and stands in ``signoff/pending`` as ``central:spec:lsdn_float`` and ``plan:bench:lsdn_float``.
+     - 10
+   * - R18
+     - medium
+     - Datasheets rebuilt from committed figures stay equal to the committed pages after a redesign, so a page could keep a stale figure while CI passes.
+     - CI compares each committed bench figure with the values of the signoff run that it has just made, within a stated tolerance, and fails on a difference.
+     - Not built yet. The datasheets and their comparison stand in ``signoff/pending`` as ``plan:views:datasheets``.
+     - 8
+   * - R19
+     - low
+     - The floating-input current had no second method, so a bench that read the wrong branch or halved the current would go unnoticed.
+     - At ff and 125 C the figure is compared with an operating-point run of the schematic and with sg13g2_LevelDown's current scaled by the ratio of thick NMOS widths.
+     - Not built yet. It comes with the bench (``plan:bench:lsdn_float``).
+     - 10
+   * - R20
+     - low
+     - The budget table did not match the measured run, and a stale characterisation figure stayed in the plan.
+     - The table was redone from the measured run, with the divider's signoff on a line of its own.
+     - The stage table that ``.ci/run`` prints at its end. In the run on a fresh clone at commit bafa49d on 8 cores the stages took 5.03 (venv), 8.71 (unit tests, 801 passed and 2 listed expected failures), 10.69 (library), 11.20 (rowtest) and 33.23 (signoff of ``central`` with three faults) core-minutes, 68.88 in all against the plan's 100. These are wall time times 8 cores, so venv and unit tests together (13.74) read above their line of 12. The same two stages pinned to 2 cores in that clone (``taskset -c 0,1 bash .ci/run venv test``) took 75.1 and 66.7 s, 4.73 core-minutes, because the unit tests run on one core. The other stages were not run on 2 cores.
+     - all

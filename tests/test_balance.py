@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from usableshift import ngspice
+from usableshift.benches import toggle_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "balance"
@@ -187,15 +188,21 @@ def test_stretch_just_past_two():
 def test_the_stretch_ratio_comes_from_the_locked_row(tmp_path):
     assert balance.locked_stretch() == 3.0
     path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "lsup_toggle_stretch"\nfigure = "toggle.x"\nmin = 2.5\n')
+    corner = '[[corner]]\nname = "tt"\n'
+    binding = '[[spec]]\nname = "lsup_toggle"\nfigure = "toggle.us_lsup_x1_over_kit"\nmin = 1.0\n'
+    stretch = '[[spec]]\nname = "lsup_toggle_stretch"\nfigure = "toggle.us_lsup_x1_over_kit"\nmin = 2.5\nstretch = true\n'
+    path.write_text(corner + binding + stretch)
     assert balance.locked_stretch(path) == 2.5
-    path.write_text('[[spec]]\nname = "lsup_toggle"\nmin = 1.0\n')
-    with pytest.raises(balance.BalanceError, match="limits.toml: no single \\[\\[spec\\]\\] lsup_toggle_stretch with a min"):
+    path.write_text(corner + binding)
+    with pytest.raises(balance.BalanceError, match="limits.toml: 0 toggle stretch rows of us_lsup_x1, expected one"):
+        balance.locked_stretch(path)
+    path.write_text(corner + binding + stretch + stretch.replace("_stretch", "_stretch_2"))
+    with pytest.raises(balance.BalanceError, match="limits.toml: 2 toggle stretch rows of us_lsup_x1, expected one"):
         balance.locked_stretch(path)
     path.write_text('[[spec]\nname = "lsup_toggle_stretch"\n')
-    with pytest.raises(balance.BalanceError, match="limits.toml: cannot read the limits"):
+    with pytest.raises(toggle_report.ReportError, match="limits.toml: "):
         balance.locked_stretch(path)
-    with pytest.raises(balance.BalanceError, match="nothing.toml: cannot read the limits"):
+    with pytest.raises(toggle_report.ReportError, match="nothing.toml: cannot read the limits"):
         balance.locked_stretch(tmp_path / "nothing.toml")
 
 

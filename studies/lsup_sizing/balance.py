@@ -8,7 +8,6 @@ import resource
 import sys
 import shutil
 import time
-import tomllib
 from collections import Counter
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -22,7 +21,7 @@ sys.path.insert(0, str(STUDY))
 
 import sweep  # noqa: E402
 from usableshift import ngspice  # noqa: E402
-from usableshift.benches import toggle, toggle_compare  # noqa: E402
+from usableshift.benches import toggle, toggle_compare, toggle_report  # noqa: E402
 from usableshift.characterise import corners, decks  # noqa: E402
 from usableshift.files import write_text  # noqa: E402
 
@@ -60,16 +59,13 @@ RATIO_LEAST = 1.0       # the locked rows
 LIMITS = ROOT / "signoff" / "central.limits.toml"
 
 
-def locked_stretch(path=LIMITS, name="lsup_toggle_stretch"):
-    """The least ratio that us_lsup_x1's stretch row asks for, read from the locked limits."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BalanceError(f"{path}: cannot read the limits ({error})") from None
-    found = [row for row in rows if row.get("name") == name]
-    if len(found) != 1 or not isinstance(found[0].get("min"), (int, float)):
-        raise BalanceError(f"{path}: no single [[spec]] {name} with a min")
-    return float(found[0]["min"])
+def locked_stretch(path=LIMITS):
+    """The least ratio that us_lsup_x1's toggle stretch row asks for, as the toggle report reads the limits."""
+    _, specs = toggle_report.corners_and_specs(path)
+    found = [spec.least for spec in specs if spec.stretch and spec.cell == "us_lsup_x1"]
+    if len(found) != 1:
+        raise BalanceError(f"{path}: {len(found)} toggle stretch rows of us_lsup_x1, expected one")
+    return found[0]
 
 # SEARCHED DESIGNS
 # A search costs about 40 s of ngspice at the five corners, so only the references and the

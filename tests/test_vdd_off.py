@@ -18,17 +18,19 @@ def run(tmp_path, netlist):
     return {name: value for name, (_, value) in ngspice.printed(log, ["y_v", "x_v"]).items()}
 
 
-# With VDD off both pull-downs are off, and the floating core settles during the VDDH ramp
-# with xb at VDDH, which the first inverter takes as high.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: the schematic settles "
-                                                              "with xb at VDDH and Y at 3.3 V at tt")
+# One supply history only: VDD never on, A tied to VSS and VDDH up in 10 ns, with Y and x read at 1 us.
+# With VDD off both pull-downs are off and the core floats, so Y depends on how the supplies came up.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: at tt with VDD never on "
+                                                              "and VDDH up in 10 ns, Y of the schematic is above "
+                                                              "10% of VDDH at 1 us")
 def test_the_schematic_output_is_low_with_vdd_off(tmp_path):
     found = run(tmp_path, ROOT / "cells/us_lsup_x1.spice")
     assert found["y_v"] < 0.1 * 3.3, found
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: the extracted cell "
-                                                              "settles with xb at VDDH and Y at 3.3 V at tt")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed as plan:cells:lsup_vdd_off: at tt with VDD never on "
+                                                              "and VDDH up in 10 ns, Y of the extracted cell is above "
+                                                              "10% of VDDH at 1 us")
 def test_the_extracted_output_is_low_with_vdd_off(tmp_path, extracted):
     found = run(tmp_path, extracted / "us_lsup_x1.spice")
     assert found["y_v"] < 0.1 * 3.3, found

@@ -61,7 +61,7 @@ us_lsupen_x1 has the same input stage, guard ring, pull-downs and loads as us_ls
 | Liberty | `make liberty`, from our own ngspice runs on the netlists that `signoff extract` writes | `views/lib/usableshift_central_CORNER.lib` |
 | Verilog | `make verilog`, with specify delays from the tt Liberty | `views/verilog/CELL.v` |
 
-The Liberty files are named as the kit names its own (`typ_1p20V_3p30V_25C`, `slow_1p08V_3p00V_125C`, `fast_1p32V_3p60V_m40C`). The corners are read from the locked `signoff/central.limits.toml`. The characteriser (`usableshift/characterise/`) runs one ngspice process for each arc and corner over the kit's 7 by 7 slew and load grid, with one thread a run. The up-shifter's Y is characterised against VDDH and the down-shifter's A is driven from 0 to VDDH. Each pin names its `related_power_pin`, and the shifters carry `is_level_shifter` and `level_shifter_type`. Under `USE_POWER_PINS` the Verilog models follow one written rule, `supply_rule` in `usableshift/verilog_models.py`. An output is X while a supply that it needs (its own, and the supply of each input that it reads) is below 90% of its value. The exception is an isolation cell whose enable holds the output. us_lsupen_x1 gives 0 while EN is low and VDDH is up, even with VDD off. Its core floats while VDD is off, as that of us_lsup_x1 does, and can then draw current from VDDH. us_isolo_x1 and us_lsupen_x1 carry `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` and `clamp_0_function` in their Liberty.
+The Liberty files are named as the kit names its own (`typ_1p20V_3p30V_25C`, `slow_1p08V_3p00V_125C`, `fast_1p32V_3p60V_m40C`). The slow Liberty is at 125 C, as the kit's is, and at ss and -40 C the cells can be slower than it. The corners are read from the locked `signoff/central.limits.toml`. The characteriser (`usableshift/characterise/`) runs one ngspice process for each arc and corner over the kit's 7 by 7 slew and load grid, with one thread a run. The up-shifter's Y is characterised against VDDH and the down-shifter's A is driven from 0 to VDDH. Each pin names its `related_power_pin`, and the shifters carry `is_level_shifter` and `level_shifter_type`. Under `USE_POWER_PINS` the Verilog models follow one written rule, `supply_rule` in `usableshift/verilog_models.py`. An output is X while a supply that it needs (its own, and the supply of each input that it reads) is below 90% of its value. The exception is an isolation cell whose enable holds the output. us_lsupen_x1 gives 0 while EN is low and VDDH is up, even with VDD off. Its core floats while VDD is off, as that of us_lsup_x1 does, and can then draw current from VDDH. us_isolo_x1 and us_lsupen_x1 carry `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` and `clamp_0_function` in their Liberty.
 
 Delays at tt from `views/verilog` (the Liberty point at a 0.3294 ns input slew and 10 fF), beside sg13g2_buf_1 from the kit's Liberty at the same point:
 
